@@ -1,0 +1,46 @@
+PYTHON ?= python3
+CORNERS := tt slow_cold fast_hot
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all idle gmid sizing rtl sim trim test pytest signoff core extract model datasheet clean
+
+all: gmid rtl idle
+
+idle: build/bench/outstage_x63.spice
+
+build/bench/outstage_x63.spice: circuit/outstage.spice bogstripshaper/idle.py
+	$(PYTHON) -m bogstripshaper.idle
+
+gmid: build/gmid/nfet_tt.csv
+
+build/gmid/nfet_tt.csv: bogstripshaper/gmid.py bogstripshaper/kit.py
+	$(PYTHON) -m bogstripshaper.gmid
+
+sizing: gmid
+	$(PYTHON) -m bogstripshaper.sizing
+
+rtl: build/rtl/sequencer.vvp
+
+build/rtl/sequencer.vvp: rtl/sequencer.sv rtl/sequencer_cosim.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ -s sequencer_cosim rtl/sequencer_cosim.sv rtl/sequencer.sv
+
+sim: rtl
+	signoff sim signoff/channel.toml sim --corner tt
+
+trim: all
+	for corner in $(CORNERS); do $(PYTHON) -m bogstripshaper.bench trim --corner $$corner || exit 1; done
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+test: pytest signoff
+
+core extract model datasheet:
+	@echo "make $@: not built yet, see signoff/pending" >&2; exit 1
+
+clean:
+	rm -rf build

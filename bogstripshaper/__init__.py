@@ -1,0 +1,1 @@
+"""bogstripshaper: energy branch of a strip-detector readout channel in SKY130."""

@@ -1,0 +1,130 @@
+"""Command benches of the channel: trim, gain, inl and noise, each after its own trim search."""
+
+import argparse
+import math
+import os
+import re
+import sys
+
+from . import channel
+from .measure import MeasureError, enc_electrons, inl_pct, read_table
+from .spice import Context, SimulationError
+from .trim import search
+
+TARGET_NS = 170.0
+# test_out peaks later than out for the same charge; typical difference at tt, mid code
+TEST_PATH_NS = 0.0
+INL_CHARGES = (2, 5, 10, 20, 30, 40)
+
+
+def figure(bench, name, value):
+    if value is None or not math.isfinite(value):
+        raise MeasureError(f"{bench}.{name} has no value")
+    print(f"{name} = {value:.6g}")
+
+
+def note(text):
+    print(f"# {text}", file=sys.stderr)
+
+
+def trim_search(timeline):
+    def measure(code):
+        found = timeline.test_pulse(code)
+        note(f"code {code}: {found['peaking'] * 1e9:.2f} ns at test_out")
+        return found["peaking"] * 1e9
+
+    code, peaking, order = search(measure, TARGET_NS + TEST_PATH_NS)
+    return code, peaking, dict(order)
+
+
+def run_trim(context):
+    with channel.Timeline(context, "trim", charges=[10.0]) as timeline:
+        code, test_ns, measured = trim_search(timeline)
+        out = timeline.external(code, with_shape=True)[0]
+    peaking = out["peaking"] * 1e9
+    figure("trim", "peaking_ns", peaking)
+    figure("trim", "code", code)
+    figure("trim", "test_path_ns", test_ns - peaking)
+    neighbours = [measured[c] for c in (code - 1, code + 1) if c in measured]
+    if neighbours:
+        figure("trim", "step_pct", max(abs(n - test_ns) for n in neighbours) / test_ns * 100)
+    if channel.MID_CODE in measured:
+        figure("trim", "mid_code_test_ns", measured[channel.MID_CODE])
+    figure("trim", "tail_pct", out["tail_pct"])
+    figure("trim", "rise_half_ns", out["rise_half"] * 1e9)
+    figure("trim", "fall_half_ns", out["fall_half"] * 1e9)
+    if context.seed is None:
+        with channel.Timeline(context, "trim_bare", charges=[10.0], cdet="2p") as timeline:
+            bare_code, _, _ = trim_search(timeline)
+            bare = timeline.external(code)[0]
+        figure("trim", "bare_shift_ns", peaking - bare["peaking"] * 1e9)
+        figure("trim", "bare_code", bare_code)
+
+
+def run_gain(context):
+    with channel.Timeline(context, "gain", charges=[10.0]) as timeline:
+        code, _, _ = trim_search(timeline)
+        out = timeline.external(code)[0]
+    figure("gain", "gain_mv_fc", out["amplitude"] * 1e3 / 10.0)
+    figure("gain", "code", code)
+    figure("gain", "baseline_mv", out["baseline"] * 1e3)
+
+
+def run_inl(context):
+    with channel.Timeline(context, "inl", charges=[float(q) for q in INL_CHARGES]) as timeline:
+        code, _, _ = trim_search(timeline)
+        found = timeline.external(code)
+    amplitudes = [item["amplitude"] for item in found]
+    figure("inl", "inl_pct", inl_pct(INL_CHARGES, amplitudes))
+    figure("inl", "gain_40fc_mv_fc", amplitudes[-1] * 1e3 / 40)
+    figure("inl", "code", code)
+
+
+CONTRIBUTOR = re.compile(r"^onoise_total[._](\S+)\s*=\s*(\S+)$", re.MULTILINE)
+MECHANISMS = ("1overf", ".id", ".rs", ".rd", ".rg", ".igs", ".igd", ".igb", ".rbdb", ".rbpb", ".rbpd", ".rbps",
+              ".rbsb", "_thermal")
+
+
+def run_noise(context):
+    cdet = os.environ.get("SIGNOFF_CDET", "50p")
+    with channel.Timeline(context, "noise", charges=[10.0], cdet=cdet) as timeline:
+        code, _, _ = trim_search(timeline)
+        out = timeline.external(code)[0]
+        log = timeline.session.command("noise v(out) iq dec 20 100 1g 1")
+        timeline.session.command("setplot noise1")
+        path = timeline.session.folder / "noise.txt"
+        path.unlink(missing_ok=True)
+        timeline.session.command(f"wrdata {path.name} onoise_spectrum")
+        timeline.session.command("setplot noise2")
+        totals = timeline.session.command("print all")
+    _, data = read_table(path, 2, stop=1e9)
+    gain = out["amplitude"] / 10e-15
+    enc = enc_electrons(data[:, 0], data[:, 1], gain)
+    figure("noise", "enc_e", enc)
+    figure("noise", "code", code)
+    contributors = {name: float(value) for name, value in CONTRIBUTOR.findall(totals)
+                    if not name.endswith(MECHANISMS)}
+    total = sum(value ** 2 for value in contributors.values())
+    for name, value in sorted(contributors.items(), key=lambda item: -item[1])[:8]:
+        note(f"contributor {name}: {enc * value / math.sqrt(total):.0f} e")
+
+
+BENCHES = {"trim": run_trim, "gain": run_gain, "inl": run_inl, "noise": run_noise}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="run one command bench of the channel")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--corner", default="tt", help="corner when run outside sign-off")
+    args = parser.parse_args(argv)
+    context = Context(args.corner)
+    try:
+        BENCHES[args.bench](context)
+    except (MeasureError, SimulationError) as error:
+        print(f"# {args.bench} failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

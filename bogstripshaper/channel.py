@@ -1,0 +1,173 @@
+"""The channel in its bench, run as one transient in which the trim code changes between slots.
+
+Every slot lasts SLOT. The first SEARCH_SLOTS slots each carry a test pulse (code 6 through the
+injector, read at test_out); the slots after them carry external charges. This is how a tester
+trims a channel: it sets a code, fires a pulse, reads the peaking time and moves on.
+"""
+
+from .measure import MeasureError, pulse, read_table, shape
+from .session import Session
+from .spice import ROOT
+
+SLOT = 1.5e-6
+LEAD = 0.4e-6
+INJECT_WIDTH = 0.5e-6
+SEARCH_SLOTS = 6
+STEP = 2e-9
+CHARGE_WIDTH = 2e-9
+EDGE = 1e-9
+DRIVE = "1k"
+CODE_10FC = 6
+MID_CODE = 8
+TRIM_BITS = 4
+
+
+def bits(value, count):
+    return [(value >> index) & 1 for index in range(count)]
+
+
+def level(name, node, value):
+    return [f"v{name} {node}_source 0 {value}", f"r{name} {node}_source {node} {DRIVE}"]
+
+
+def edges(name, node, changes, vdd, initial=0):
+    """A digital input through 1 kOhm with 1 ns edges: changes is a list of (time, 0 or 1)."""
+    points = [(0.0, initial)]
+    state = initial
+    for time, value in sorted(changes):
+        if value != state:
+            points += [(time, state), (time + EDGE, value)]
+            state = value
+    pwl = " ".join(f"{time:.6g} {value * vdd:.4g}" for time, value in points)
+    return [f"v{name} {node}_source 0 pwl({pwl})", f"r{name} {node}_source {node} {DRIVE}"]
+
+
+def charge(events):
+    """Electrons arriving on the strip: 2 ns current pulses out of the input node, one per (start, fC)."""
+    points = [(0.0, 0.0)]
+    for start, femtocoulomb in sorted(events):
+        current = femtocoulomb * 1e-15 / (CHARGE_WIDTH - 0.5e-9)
+        points += [(start, 0.0), (start + 0.5e-9, current), (start + CHARGE_WIDTH - 0.5e-9, current),
+                   (start + CHARGE_WIDTH, 0.0)]
+    pwl = " ".join(f"{time:.9g} {value:.6g}" for time, value in points)
+    return f"iq in 0 pwl({pwl})"
+
+
+def arrival(start):
+    """The charge's arrival: the centroid of its current pulse."""
+    return start + CHARGE_WIDTH / 2
+
+
+def bench(context, trim, cdet="50p", events=(), code=CODE_10FC, inject=(), test_en=0, rst_n=1):
+    lines = [f".param trim={trim} cdet={cdet}", f".include {ROOT / 'benches' / 'fixture.inc'}", "cdet in 0 {cdet}"]
+    lines.append(charge(events) if events else "iq in 0 0")
+    for index, bit in enumerate(bits(code, 5)):
+        lines += level(f"code{index}", f"code{index}", bit * context.vdd)
+    lines += edges("inject", "inject", [change for pair in inject for change in ((pair[0], 1), (pair[1], 0))],
+                   context.vdd)
+    lines += level("test_en", "test_en", test_en * context.vdd)
+    lines += level("rst_n", "rst_n", rst_n * context.vdd)
+    return lines
+
+
+def slot_start(index):
+    return index * SLOT
+
+
+def test_rise(index):
+    return slot_start(index) + LEAD
+
+
+def charge_start(index):
+    return slot_start(index) + LEAD
+
+
+class Timeline:
+    """One transient of the channel: test pulses in the search slots, then external charges."""
+
+    NODES = ("out", "test_out", "xdut.xinjector.bot", "inject")
+
+    def __init__(self, context, name, charges=(), cdet="50p", trim=MID_CODE):
+        self.context = context
+        self.charges = list(charges)
+        self.trim = trim
+        self.slot = 0
+        self.slots = SEARCH_SLOTS + len(self.charges)
+        injections = [(test_rise(index), test_rise(index) + INJECT_WIDTH) for index in range(SEARCH_SLOTS)]
+        events = [(charge_start(SEARCH_SLOTS + index), femtocoulomb) for index, femtocoulomb in enumerate(self.charges)]
+        lines = bench(context, trim, cdet, events=events, inject=injections, test_en=1)
+        lines += [".options method=gear gminsteps=10", f".save {' '.join(f'v({node})' for node in self.NODES)}"]
+        self.session = Session(context, name, f"{name} at {context.corner}", "\n".join(lines))
+        self.started = False
+
+    def set_trim(self, code):
+        if code == self.trim:
+            return
+        for index, bit in enumerate(bits(code, TRIM_BITS)):
+            self.session.command(f"alter vtrim{index} dc = {bit * self.context.vdd}")
+        self.trim = code
+
+    def run_to(self, time):
+        self.session.command(f"stop when time = {time:.9g}")
+        if not self.started:
+            self.session.command(f"tran {STEP} {self.slots * SLOT:.9g} 0 {STEP}")
+            self.started = True
+        else:
+            self.session.command("resume")
+
+    def record(self):
+        path = self.session.folder / "wave.txt"
+        path.unlink(missing_ok=True)
+        vectors = " ".join(f"v({node})" for node in self.NODES)
+        self.session.command("set wr_singlescale")
+        self.session.command("set wr_vecnames")
+        self.session.command(f"wrdata {path.name} {vectors}")
+        _, data = read_table(path, 1 + len(self.NODES))
+        return data
+
+    def test_pulse(self, code):
+        """Peaking time and amplitude at test_out of the next search slot's test pulse, at this code."""
+        if self.slot >= SEARCH_SLOTS:
+            raise MeasureError("no search slot left")
+        self.set_trim(code)
+        index = self.slot
+        self.run_to(slot_start(index + 1))
+        self.slot += 1
+        data = self.record()
+        time = data[:, 0]
+        found = pulse(time, data[:, 2], test_rise(index) + EDGE / 2, window=INJECT_WIDTH - 50e-9)
+        plate = data[:, 3]
+        rise = test_rise(index)
+        before = plate[(time > rise - 50e-9) & (time < rise)]
+        after = plate[(time > rise + 300e-9) & (time < rise + INJECT_WIDTH - 20e-9)]
+        if len(before) == 0 or len(after) == 0:
+            raise MeasureError("no samples around the injection step")
+        found["step"] = float(before.mean() - after.mean())
+        found["code"] = code
+        return found
+
+    def external(self, code, with_shape=False):
+        """Every external charge of the run, at one code, each at out: amplitude, peaking time and shape."""
+        self.set_trim(code)
+        self.run_to(self.slots * SLOT)
+        data = self.record()
+        if data[-1, 0] < self.slots * SLOT * (1 - 1e-6):
+            raise MeasureError("the run ended early")
+        results = []
+        for index, femtocoulomb in enumerate(self.charges):
+            start = arrival(charge_start(SEARCH_SLOTS + index))
+            measure = shape if with_shape else pulse
+            found = measure(data[:, 0], data[:, 1], start, 0.9e-6) if with_shape else \
+                measure(data[:, 0], data[:, 1], start, 0.6e-6)
+            found["charge_fc"] = femtocoulomb
+            results.append(found)
+        return results
+
+    def close(self):
+        self.session.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        self.close()

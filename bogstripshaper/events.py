@@ -1,0 +1,180 @@
+"""Event error of the whole-channel run: every expected pulse at out against the run's own 10 fC gain."""
+
+import argparse
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .measure import MeasureError, pulse, read_table
+
+MISSING = 100.0
+WINDOW = 600e-9
+QUIET_THRESHOLD = 0.010
+OVERLOAD_FC = 100.0
+REFERENCE_FC = 10.0
+TEST_PULSES = 4
+# a 2 fC pulse of 2 ns carries 1.3 uA
+CURRENT_THRESHOLD = 0.05e-6
+EXTERNAL_EVENTS = 4
+INJECTOR = re.compile(r"^XCINJ\s+\S+\s+\S+\s+sky130_fd_pr__cap_mim_m3_1\s+w=(\S+)\s+l=(\S+)", re.IGNORECASE | re.MULTILINE)
+
+
+def charges(time, current):
+    """External charge pulses in the current record: (centroid, charge in fC)."""
+    magnitude = np.abs(current)
+    active = magnitude > CURRENT_THRESHOLD
+    found = []
+    index = 0
+    while index < len(active):
+        if not active[index]:
+            index += 1
+            continue
+        end = index
+        while end < len(active) and active[end]:
+            end += 1
+        low, high = max(index - 1, 0), min(end + 1, len(time))
+        span = slice(low, high)
+        charge = float(np.trapezoid(magnitude[span], time[span]))
+        centroid = float(np.trapezoid(magnitude[span] * time[span], time[span]) / charge)
+        found.append((centroid, charge * 1e15))
+        index = end
+    return found
+
+
+def rising_edges(time, value, threshold):
+    above = value > threshold
+    indices = np.nonzero(~above[:-1] & above[1:])[0]
+    edges = []
+    for index in indices:
+        t0, t1 = time[index], time[index + 1]
+        y0, y1 = value[index], value[index + 1]
+        edges.append(float(t0 + (threshold - y0) * (t1 - t0) / (y1 - y0)))
+    return edges
+
+
+def falling_edges(time, value, threshold):
+    return rising_edges(time, -value, -threshold)
+
+
+def step_at(time, plate, edge, settle=300e-9, width=450e-9):
+    before = plate[(time > edge - 50e-9) & (time < edge - 2e-9)]
+    after = plate[(time > edge + settle) & (time < edge + width)]
+    if len(before) == 0 or len(after) == 0:
+        raise MeasureError(f"no samples around the injection step at {edge:.4g} s")
+    return float(before.mean() - after.mean())
+
+
+def event_errors(time, out, expected, reference, quiet=()):
+    """Peak error of each event in % of the reference event's gain times its charge.
+
+    expected: list of (name, arrival, charge in fC); reference names the event that sets the gain.
+    quiet: (start, stop) windows where no pulse was fired; a rise of more than 10 mV there counts 100.
+    """
+    found = {}
+    for name, arrival, _ in expected:
+        try:
+            found[name] = pulse(time, out, arrival, WINDOW)
+        except MeasureError:
+            found[name] = None
+    if found.get(reference) is None:
+        raise MeasureError(f"the reference event {reference} gave no pulse")
+    charge_of = {name: charge for name, _, charge in expected}
+    gain = found[reference]["amplitude"] / charge_of[reference]
+    errors = {}
+    for name, _, charge in expected:
+        if found[name] is None:
+            errors[name] = MISSING
+        else:
+            errors[name] = (found[name]["amplitude"] / (gain * charge) - 1) * 100
+    for start, stop in quiet:
+        window = (time >= start) & (time <= stop)
+        if window.sum() < 2:
+            raise MeasureError(f"no samples in the quiet window {start:.4g}..{stop:.4g} s")
+        level = np.median(out[window])
+        if np.max(out[window]) - level > QUIET_THRESHOLD:
+            errors[f"pulse in {start * 1e6:.1f}..{stop * 1e6:.1f} us"] = MISSING
+    return errors, gain
+
+
+def worst_error(errors):
+    if not errors:
+        raise MeasureError("no events")
+    return max(abs(value) for value in errors.values())
+
+
+def injection_capacitance(netlist_text, density_ff_um2, bias_um):
+    """C_inj as the kit models it at this corner, from the drawn width and length."""
+    match = INJECTOR.search(netlist_text)
+    if not match:
+        raise MeasureError("no XCINJ cap_mim_m3_1 in the netlist")
+    width, length = (float(value) for value in match.groups())
+    return density_ff_um2 * (width + bias_um) * (length + bias_um)
+
+
+def plan(time, current, inject, plate, busy, cinj_ff, vdd):
+    """Expected events and quiet windows of the run, read from its own stimulus and logic outputs."""
+    expected = []
+    external = charges(time, current)
+    overloads = [start for start, charge in external if charge > OVERLOAD_FC]
+    reference = None
+    for start, charge in external:
+        if charge > OVERLOAD_FC:
+            continue
+        name = f"external {charge:.1f} fC at {start * 1e6:.2f} us"
+        expected.append((name, start, charge))
+        if reference is None and abs(charge - REFERENCE_FC) < 0.5:
+            reference = name
+    for edge in rising_edges(time, inject, vdd / 2):
+        step = step_at(time, plate, edge)
+        expected.append((f"test pulse at {edge * 1e6:.2f} us", edge, cinj_ff * step))
+    if reference is None:
+        raise MeasureError("the run has no 10 fC external event")
+    quiet = []
+    busy_end = falling_edges(time, busy, vdd / 2)
+    if not busy_end:
+        raise MeasureError("busy never fell")
+    later = [start for start, _ in external if start > busy_end[-1]]
+    if not later:
+        raise MeasureError("no external event after busy fell")
+    quiet.append((busy_end[-1] + 1e-6, min(later) - 50e-9))
+    first = min(start for start, _ in external)
+    quiet.append((0.3e-6, first - 50e-9))
+    return expected, reference, quiet, overloads
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="event error of the whole-channel run")
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
+    args = parser.parse_args(argv)
+    folder = Path(args.folder)
+    try:
+        _, data = read_table(folder / "sim.txt", 8)
+        time, out, inject, plate, current, busy, density, bias = data.T
+        netlist = (folder / "cells.spice").read_text()
+        cinj = injection_capacitance(netlist, float(density[0]), float(bias[0]))
+        vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+        expected, reference, quiet, _ = plan(time, current, inject, plate, busy, cinj, vdd)
+        errors, gain = event_errors(time, out, expected, reference, quiet)
+        tests = sum(name.startswith("test pulse") for name, _, _ in expected)
+        for missing in range(tests, TEST_PULSES):
+            errors[f"test pulse {missing + 1} never fired"] = MISSING
+        if tests > TEST_PULSES:
+            errors[f"{tests - TEST_PULSES} test pulses more than programmed"] = MISSING
+        externals = len(expected) - tests
+        if externals != EXTERNAL_EVENTS:
+            raise MeasureError(f"the stimulus holds {externals} external events, the deck fires {EXTERNAL_EVENTS}")
+    except (MeasureError, OSError) as error:
+        print(f"sim post failed: {error}", file=sys.stderr)
+        return 1
+    for name, value in errors.items():
+        print(f"# {name}: {value:+.2f} %")
+    print(f"event_error_pct = {worst_error(errors):.4g}")
+    print(f"gain_mv_fc = {gain * 1e3:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

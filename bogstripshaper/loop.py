@@ -1,0 +1,80 @@
+"""Loop gain by Tian's double injection at a broken MOS gate, and the phase margin it gives."""
+
+import math
+import re
+
+import numpy as np
+
+from .measure import MeasureError
+
+
+def break_gate(netlist, subckt, device, probe="loop"):
+    """Netlist text with the gate of one device in one subcircuit moved onto a probe.
+
+    The probe is a voltage source from the device's new gate net (the forward side) to the old
+    gate net and a current source into the new net, both zero at DC.
+    """
+    lines = netlist.splitlines()
+    inside = False
+    found = None
+    for index, line in enumerate(lines):
+        words = line.split()
+        if not words:
+            continue
+        head = words[0].lower()
+        if head == ".subckt" and len(words) > 1 and words[1] == subckt:
+            inside = True
+            continue
+        if head.startswith(".ends"):
+            inside = False
+            continue
+        if inside and words[0] == device:
+            if found is not None:
+                raise MeasureError(f"{device} appears twice in {subckt}")
+            found = index
+    if found is None:
+        raise MeasureError(f"no device {device} in subcircuit {subckt}")
+    words = lines[found].split()
+    gate = words[2]
+    forward = f"{probe}_gate"
+    words[2] = forward
+    lines[found] = " ".join(words)
+    lines[found + 1:found + 1] = [
+        f"v{probe} {forward} {gate} dc 0 ac {{{probe}_v}}",
+        f"i{probe} 0 {forward} dc 0 ac {{{probe}_i}}",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def loop_gain(tv, tm):
+    """Loop gain from the voltage-injection ratio tv = -v(return)/v(forward) and the current ratio
+    tm = i(return)/i(forward): 1/(1+T) = 1/(1+tv) + 1/(1+tm)."""
+    tv = np.asarray(tv, dtype=complex)
+    tm = np.asarray(tm, dtype=complex)
+    return 1 / (1 / (1 + tv) + 1 / (1 + tm)) - 1
+
+
+def phase_margin(frequency, gain):
+    """Phase margin in degrees at the first unity crossing of |T| going down, and that frequency.
+
+    A loop whose gain never reaches unity has no crossing and raises, because a margin cannot be read.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    gain = np.asarray(gain, dtype=complex)
+    magnitude = np.abs(gain)
+    if magnitude[0] <= 1:
+        raise MeasureError("the loop gain is below unity at the lowest frequency")
+    below = np.nonzero(magnitude < 1)[0]
+    if len(below) == 0:
+        raise MeasureError("the loop gain never falls below unity")
+    index = below[0]
+    # interpolate on log magnitude against log frequency
+    x0, x1 = math.log(frequency[index - 1]), math.log(frequency[index])
+    y0, y1 = math.log(magnitude[index - 1]), math.log(magnitude[index])
+    share = y0 / (y0 - y1)
+    crossing = math.exp(x0 + share * (x1 - x0))
+    phase = np.unwrap(np.angle(gain[:index + 1]))
+    angle = phase[-2] + share * (phase[-1] - phase[-2])
+    # a negative-feedback loop starts near 0 degrees on this sign convention
+    margin = 180.0 + math.degrees(angle - 2 * math.pi * round(phase[0] / (2 * math.pi)))
+    return margin, crossing

@@ -1,0 +1,78 @@
+"""Runs ngspice decks of the channel, under sign-off or on their own."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from .kit import CORNERS, header
+
+ROOT = Path(__file__).resolve().parent.parent
+CELLS = ("csa", "shaper", "outstage", "blh", "injector", "bias")
+IDLE_LOAD = ROOT / "build" / "bench" / "outstage_x63.spice"
+ERROR = re.compile(r"^(error|.*\berror:|.*fatal)", re.IGNORECASE | re.MULTILINE)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+class Context:
+    """Where a bench runs, the models and cells it includes, and its corner."""
+
+    def __init__(self, corner=None, directory=None):
+        if os.environ.get("SIGNOFF_HEADER"):
+            self.corner = os.environ["SIGNOFF_CORNER"]
+            self.directory = Path(os.environ["SIGNOFF_DIR"])
+            self.header = Path(os.environ["SIGNOFF_HEADER"])
+            self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.temp = float(os.environ["SIGNOFF_TEMP"])
+            self.seed = os.environ.get("SIGNOFF_SEED") or None
+        else:
+            self.corner = corner or "tt"
+            self.directory = Path(directory or ROOT / "build" / "run" / self.corner)
+            self.directory.mkdir(parents=True, exist_ok=True)
+            self.header = self.directory / "header.spice"
+            self.header.write_text(header(self.corner))
+            self.netlist = self.directory / "cells.spice"
+            self.netlist.write_text("".join((ROOT / "circuit" / f"{cell}.spice").read_text() + "\n" for cell in CELLS))
+            self.vdd = CORNERS[self.corner]["vdd"]
+            self.temp = CORNERS[self.corner]["temp"]
+            self.seed = None
+        self.directory.mkdir(parents=True, exist_ok=True)
+        if not IDLE_LOAD.exists():
+            raise SimulationError(f"{IDLE_LOAD} is missing; make builds it")
+
+    def deck(self, title, body):
+        return "\n".join([
+            title,
+            f".include {self.header}",
+            f".include {self.netlist}",
+            f".include {ROOT / 'circuit' / 'channel.spice'}",
+            f".include {IDLE_LOAD}",
+            body.rstrip(),
+            ".end",
+            "",
+        ])
+
+    def run(self, name, title, body, outputs=()):
+        """Runs one deck in its own folder; fails on an ngspice error or a missing output file."""
+        folder = self.directory / name
+        folder.mkdir(parents=True, exist_ok=True)
+        for output in outputs:
+            (folder / output).unlink(missing_ok=True)
+        (folder / "deck.sp").write_text(self.deck(title, body))
+        environment = dict(os.environ, ROOT=str(ROOT))
+        result = subprocess.run(
+            ["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, env=environment
+        )
+        log = result.stdout + result.stderr
+        (folder / "deck.log").write_text(log)
+        if result.returncode != 0 or ERROR.search(log):
+            line = (ERROR.search(log).group(0) if ERROR.search(log) else f"exit {result.returncode}")
+            raise SimulationError(f"ngspice failed in {folder}: {line}")
+        for output in outputs:
+            if not (folder / output).exists():
+                raise SimulationError(f"ngspice wrote no {output} in {folder}")
+        return folder, log

@@ -1,0 +1,83 @@
+* bias and peaking-time trim
+.subckt bias vdd vss iref trim0 trim1 trim2 trim3 vcm csa_ibn csa_ibp shp_ibn shp_ibq os_ibn td_ibn blh_ibn inj_ibp
+
+* reference
+XMREF iref iref vss vss sky130_fd_pr__nfet_01v8 w=8.16 l=2 ad=2.366 as=2.366 pd=16.90 ps=16.90 $ gm/id 13.5 at 10 ua
+
+* sinks
+XMSCSA csa_ibp iref vss vss sky130_fd_pr__nfet_01v8 w=8.16 l=2 ad=2.366 as=2.366 pd=16.90 ps=16.90
+XMSINJ inj_ibp iref vss vss sky130_fd_pr__nfet_01v8 w=8.16 l=2 ad=2.366 as=2.366 pd=16.90 ps=16.90
+XMSP pmaster iref vss vss sky130_fd_pr__nfet_01v8 w=8.16 l=2 ad=2.366 as=2.366 pd=16.90 ps=16.90
+
+* sources
+XMPM pmaster pmaster vdd vdd sky130_fd_pr__pfet_01v8 w=5.045 l=1 ad=1.463 as=1.463 pd=10.67 ps=10.67 $ gm/id 8 at 10 ua
+XMPCSA csa_ibn pmaster vdd vdd sky130_fd_pr__pfet_01v8 w=5.045 l=1 ad=1.463 as=1.463 pd=10.67 ps=10.67
+XMPSHP shp_ibn pmaster vdd vdd sky130_fd_pr__pfet_01v8 w=5.045 l=1 ad=1.463 as=1.463 pd=10.67 ps=10.67
+XMPOS os_ibn pmaster vdd vdd sky130_fd_pr__pfet_01v8 w=5.045 l=1 ad=1.463 as=1.463 pd=10.67 ps=10.67
+XMPTD td_ibn pmaster vdd vdd sky130_fd_pr__pfet_01v8 w=5.045 l=1 ad=1.463 as=1.463 pd=10.67 ps=10.67
+XMPBLH blh_ibn pmaster vdd vdd sky130_fd_pr__pfet_01v8 w=5.045 l=1 ad=1.463 as=1.463 pd=10.67 ps=10.67
+
+* trim inverters
+XMI0N tn0 trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMI0P tn0 trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMI1N tn1 trim1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMI1P tn1 trim1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMI2N tn2 trim2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMI2P tn2 trim2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMI3N tn3 trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMI3P tn3 trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* trim decode
+XMA1N1 ea1 tn0 ma1x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMA1N2 ma1x tn1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMA1P1 ea1 tn0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMA1P2 ea1 tn1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMA2N ea2 tn1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMA2P ea2 tn1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMA3N1 ea3 tn0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMA3N2 ea3 tn1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMA3P1 ma3x tn0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XMA3P2 ea3 tn1 ma3x vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XMB1XN1 eb1x tn2 mb1xx vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMB1XN2 mb1xx tn3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMB1XP1 eb1x tn2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMB1XP2 eb1x tn3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMB1N eb1n eb1x vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMB1P eb1n eb1x vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMB3XN1 eb3x tn2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMB3XN2 eb3x tn3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMB3XP1 mb3xx tn2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XMB3XP2 eb3x tn3 mb3xx vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XMB3N eb3n eb3x vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMB3P eb3n eb3x vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* fine stage, 1 to 1.39
+XMFA0 ifine iref vss vss sky130_fd_pr__nfet_01v8 w=12.78 l=2 ad=3.706 as=3.706 pd=26.14 ps=26.14 $ 17.6 ua unit, four times the output
+XMFA1 fa1 iref vss vss sky130_fd_pr__nfet_01v8 w=1.94 l=2 ad=0.563 as=0.563 pd=4.46 ps=4.46 $ +11.5 % of the unit
+XMFS1 ifine ea1 fa1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
+XMFA2 fa2 iref vss vss sky130_fd_pr__nfet_01v8 w=2.11 l=2 ad=0.612 as=0.612 pd=4.80 ps=4.80 $ +12.5 % of the unit
+XMFS2 ifine ea2 fa2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
+XMFA3 fa3 iref vss vss sky130_fd_pr__nfet_01v8 w=2.53 l=2 ad=0.734 as=0.734 pd=5.64 ps=5.64 $ +15.0 % of the unit
+XMFS3 ifine ea3 fa3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
+
+* coarse stage, 1 to 3.69
+XMCM ifine ifine vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.640 as=4.640 pd=32.58 ps=32.58
+XMCB0 shp_ibq ifine vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.160 as=1.160 pd=8.58 ps=8.58
+XMCB1 cb1 ifine vdd vdd sky130_fd_pr__pfet_01v8 w=1.95 l=2 ad=0.566 as=0.566 pd=4.48 ps=4.48 $ +0.55 of the unit
+XMCS1 shp_ibq eb1n cb1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58
+XMCB2 cb2 ifine vdd vdd sky130_fd_pr__pfet_01v8 w=3.25 l=2 ad=0.942 as=0.942 pd=7.08 ps=7.08 $ +0.84 of the unit
+XMCS2 shp_ibq tn3 cb2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58
+XMCB3 cb3 ifine vdd vdd sky130_fd_pr__pfet_01v8 w=5.51 l=2 ad=1.598 as=1.598 pd=11.60 ps=11.60 $ +1.30 of the unit
+XMCS3 shp_ibq eb3n cb3 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58
+
+* mid-supply reference
+XRT vdd vcm vss sky130_fd_pr__res_high_po w=0.35 l=178
+XRB vcm vss vss sky130_fd_pr__res_high_po w=0.35 l=178
+XCVCM vcm vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
+
+* wire estimate
+Cw_iref iref vss 20f
+Cw_pmaster pmaster vss 20f
+Cw_ifine ifine vss 10f
+Cw_vcm vcm vss 20f
+.ends bias

@@ -1,0 +1,47 @@
+* output stage and tristate test driver
+.subckt outstage vdd vss in vx ibn en out
+
+* enable inverters
+XMi1n enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, static input
+XMi1p enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice the nfet
+XMi2n enp enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+XMi2p enp enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice the nfet
+
+* bias gate, grounded when idle
+XM0 ibn ibn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA diode, vov near 0.15
+XMbs ibn enp bias vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ carries no current
+XMbo bias enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+
+* first stage
+XM5 tail bias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.6 as=0.6 pd=4.4 ps=4.4 $ 2 fingers of the diode, 20 uA
+XM1 n1 in tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ gm/id near 18 at 10 uA
+XM2 n2 fb tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ pair with XM1
+XM3 n2 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror, vov near 0.2
+XM4 n1 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pair with XM3
+XM8 n1 enp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds XM6 off when idle
+
+* output devices
+XM6 out n1 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.25 nf=4 ad=2.4 as=2.4 pd=17.6 ps=17.6 $ 100 uA, gm near 1.3 mS
+XM7 out bias vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=10 ad=3 as=3 pd=22 ps=22 $ 10 fingers of the diode, 100 uA
+
+* miller compensation, opened at out when idle
+XM9 nc enp out vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, its junction sits on the bus
+XM10 nc enb out vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small, its junction sits on the bus
+XCc nc nz sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1 $ 0.3 pF, loop crossover near 11 MHz
+XRz nz n1 vss sky130_fd_pr__res_high_po w=0.35 l=4 $ 5 kOhm, zero near the output pole
+
+* feedback divider, gain 7
+XR1 out r1 vss sky130_fd_pr__res_high_po w=0.35 l=39.3 $ 40 kOhm unit
+XR2 r1 r2 vss sky130_fd_pr__res_high_po w=0.35 l=39.3 $ unit
+XR3 r2 r3 vss sky130_fd_pr__res_high_po w=0.35 l=39.3 $ unit
+XR4 r3 r4 vss sky130_fd_pr__res_high_po w=0.35 l=39.3 $ unit
+XR5 r4 r5 vss sky130_fd_pr__res_high_po w=0.35 l=39.3 $ unit
+XR6 r5 fb vss sky130_fd_pr__res_high_po w=0.35 l=39.3 $ unit
+XR7 fb nb vss sky130_fd_pr__res_high_po w=0.35 l=39.3 $ unit
+XM11 nb enp vx vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ with XM12 about 1 kOhm at slow_cold
+XM12 nb enb vx vx sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=4 ad=4.8 as=4.8 pd=35.2 ps=35.2 $ own well on vx, no body effect
+
+Cw_out out vss 20f $ wire estimate
+Cw_n1 n1 vss 5f $ wire estimate
+Cw_fb fb vss 5f $ wire estimate
+.ends outstage

@@ -1,0 +1,62 @@
+import numpy as np
+import pytest
+
+from bogstripshaper.loop import break_gate, loop_gain, phase_margin
+from bogstripshaper.measure import MeasureError
+
+
+def two_pole(frequency, dc, first, second):
+    s = 2j * np.pi * frequency
+    return dc / ((1 + s / (2 * np.pi * first)) * (1 + s / (2 * np.pi * second)))
+
+
+def test_single_pole_margin_is_90():
+    frequency = np.logspace(0, 9, 901)
+    gain = 1000 / (1 + 1j * frequency / 1e3)
+    margin, crossing = phase_margin(frequency, gain)
+    assert margin == pytest.approx(90.06, abs=0.1)
+    assert crossing == pytest.approx(1e6, rel=0.01)
+
+
+def test_two_pole_margin():
+    frequency = np.logspace(0, 9, 2001)
+    gain = two_pole(frequency, 1e4, 1e2, 1e6)
+    margin, crossing = phase_margin(frequency, gain)
+    # unity crossing where |T| = 1: f = 786 kHz, phase -90 - atan(0.786)
+    assert crossing == pytest.approx(786e3, rel=0.01)
+    assert margin == pytest.approx(51.8, abs=0.3)
+
+
+def test_margin_falls_as_second_pole_nears():
+    frequency = np.logspace(0, 9, 2001)
+    near = phase_margin(frequency, two_pole(frequency, 1e4, 1e2, 2e5))[0]
+    far = phase_margin(frequency, two_pole(frequency, 1e4, 1e2, 2e7))[0]
+    assert near < 30 < 80 < far
+
+
+def test_loop_without_crossing_fails():
+    frequency = np.logspace(0, 6, 61)
+    with pytest.raises(MeasureError):
+        phase_margin(frequency, np.full(61, 0.5 + 0j))
+    with pytest.raises(MeasureError):
+        phase_margin(frequency, np.full(61, 5 + 0j))
+
+
+def test_loop_gain_combines_both_injections():
+    # amplifier K into a divider: tv = (K + a)/b and tm = (K + b)/a give T = K/(a + b)
+    k, a, b = 166.7, 0.1, 0.1867
+    assert loop_gain((k + a) / b, (k + b) / a).real == pytest.approx(k / (a + b), rel=1e-9)
+    # the two ratios in the other order give the same loop gain
+    assert loop_gain((k + b) / a, (k + a) / b).real == pytest.approx(k / (a + b), rel=1e-9)
+
+
+def test_break_gate():
+    netlist = ".subckt amp a b out\nxm1 out a 0 0 nfet w=1 l=1\nxm2 out b 0 0 nfet w=1 l=1\n.ends amp\n"
+    patched = break_gate(netlist, "amp", "xm2")
+    assert "xm2 out loop_gate 0 0 nfet w=1 l=1" in patched
+    assert "vloop loop_gate b dc 0 ac {loop_v}" in patched
+    assert "xm1 out a 0 0" in patched
+    with pytest.raises(MeasureError):
+        break_gate(netlist, "amp", "xm9")
+    with pytest.raises(MeasureError):
+        break_gate(netlist, "other", "xm1")
