@@ -41,6 +41,7 @@ class Context:
             self.temp = CORNERS[self.corner]["temp"]
             self.seed = None
         self.directory.mkdir(parents=True, exist_ok=True)
+        self.channel = ROOT / "circuit" / "channel.spice"
         if not IDLE_LOAD.exists():
             raise SimulationError(f"{IDLE_LOAD} is missing; make builds it")
 
@@ -49,7 +50,7 @@ class Context:
             title,
             f".include {self.header}",
             f".include {self.netlist}",
-            f".include {ROOT / 'circuit' / 'channel.spice'}",
+            f".include {self.channel}",
             f".include {IDLE_LOAD}",
             body.rstrip(),
             ".end",

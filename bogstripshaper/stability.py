@@ -1,7 +1,7 @@
 """Stability bench: phase margin of every feedback loop of the channel, by Tian's double injection."""
 
-import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -9,71 +9,108 @@ import numpy as np
 from . import channel
 from .loop import break_gate, loop_gain, phase_margin
 from .measure import MeasureError, read_table
-from .spice import SimulationError
+from .spice import ROOT, Context, SimulationError
 
-# loop name, subcircuit, device whose gate is broken, instance path of that subcircuit, test mode
+# loop name, subcircuit, device whose gate is broken, instance in the channel, test_en
 LOOPS = (
-    ("csa", "csa", "XM1", "xdut.xcsa", 0),
+    ("csa", "csa", "XM1", "xcsa", 0),
+    ("stage1", "shaper", "XMS1", "xshaper", 0),
+    ("output", "outstage", "XM2", "xoutput", 0),
+    ("driver", "outstage", "XM2", "xdriver", 1),
+    ("holder", "blh", "XPa1", "xholder", 0),
+)
+# the idle driver's loop is open at its divider, so its gain must stay below unity everywhere
+OPEN_LOOPS = (
+    ("driver_off", "outstage", "XM2", "xdriver", 0),
 )
 START = 10.0
 STOP = 10e9
 
 
-def ac_runs(context, loop, subckt, device, path, test_en, cdet):
-    netlist = break_gate(context.netlist.read_text(), subckt, device)
-    patched = context.directory / f"cells_{loop}.spice"
-    patched.write_text(netlist)
+def subcircuit(text, name):
+    match = re.search(rf"^\.subckt\s+{name}\s.*?^\.ends\b[^\n]*\n?", text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if not match:
+        raise MeasureError(f"no subcircuit {name} in the netlist")
+    return match.group(0)
+
+
+def probed(cells, top, subckt, device, instance):
+    """Cells and channel with the loop of one instance broken; other instances of the same block stay whole."""
+    copy = subcircuit(cells, subckt)
+    renamed = re.sub(rf"^\.subckt\s+{subckt}\b", f".subckt {subckt}_probe", copy, count=1, flags=re.IGNORECASE | re.MULTILINE)
+    renamed = re.sub(r"^\.ends\b.*$", f".ends {subckt}_probe", renamed, count=1, flags=re.IGNORECASE | re.MULTILINE)
+    cells = cells + "\n" + break_gate(renamed, f"{subckt}_probe", device)
+    lines = top.splitlines()
+    for index, line in enumerate(lines):
+        words = line.split()
+        if words and words[0] == instance:
+            if words[-1] != subckt:
+                raise MeasureError(f"{instance} is not an instance of {subckt}")
+            words[-1] = f"{subckt}_probe"
+            lines[index] = " ".join(words)
+            return cells, "\n".join(lines) + "\n"
+    raise MeasureError(f"no instance {instance} in the channel")
+
+
+def ac_runs(context, loop, subckt, device, instance, test_en, cdet):
+    cells, top = probed(context.netlist.read_text(), (ROOT / "circuit" / "channel.spice").read_text(),
+                        subckt, device, instance)
+    cells_path = context.directory / f"cells_{loop}.spice"
+    top_path = context.directory / f"channel_{loop}.spice"
+    cells_path.write_text(cells)
+    top_path.write_text(top)
     lines = channel.bench(context, channel.MID_CODE, cdet, test_en=test_en)
-    forward = f"{path}.loop_gate"
+    forward = f"xdut.{instance}.loop_gate"
+    probe = f"v.xdut.{instance}.vloop"
     body = "\n".join(lines + [
         ".param loop_v=1 loop_i=0",
+        ".options gminsteps=10",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
         f"ac dec 20 {START} {STOP}",
-        f"let forward = v({forward})",
-        # the probe holds forward minus return at the injected volt
-        "let tv = (1-forward)/forward",
+        # the probe holds the forward side one injected volt above the return side
+        f"let tv = (1-v({forward}))/v({forward})",
         "alterparam loop_v=0",
         "alterparam loop_i=1",
         "reset",
         f"ac dec 20 {START} {STOP}",
-        f"let tm = i(v.{path}.vloop)/(1-i(v.{path}.vloop))",
+        f"let tm = i({probe})/(1-i({probe}))",
         "let tv1 = ac1.tv",
         "wrdata loop.txt real(tv1) imag(tv1) real(tm) imag(tm)",
         ".endc",
     ])
-    # the patched cells replace the plain ones in this run
-    original = context.netlist
-    context.netlist = patched
+    saved = context.netlist, context.channel
+    context.netlist, context.channel = cells_path, top_path
     try:
         folder, _ = context.run(f"loop_{loop}", f"loop gain of {loop} at {context.corner}", body, outputs=("loop.txt",))
     finally:
-        context.netlist = original
+        context.netlist, context.channel = saved
     _, data = read_table(folder / "loop.txt", 5, stop=STOP)
-    frequency = data[:, 0]
-    tv = data[:, 1] + 1j * data[:, 2]
-    tm = data[:, 3] + 1j * data[:, 4]
-    return frequency, loop_gain(tv, tm)
+    return data[:, 0], loop_gain(data[:, 1] + 1j * data[:, 2], data[:, 3] + 1j * data[:, 4])
 
 
-def main():
-    from .spice import Context
-
-    context = Context(sys.argv[1] if len(sys.argv) > 1 else "tt")
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    context = Context(argv[0] if argv else "tt")
     cdet = os.environ.get("SIGNOFF_CDET", "50p")
     margins = {}
     try:
-        for loop, subckt, device, path, test_en in LOOPS:
-            frequency, gain = ac_runs(context, loop, subckt, device, path, test_en, cdet)
+        for loop, subckt, device, instance, test_en in LOOPS:
+            frequency, gain = ac_runs(context, loop, subckt, device, instance, test_en, cdet)
             margin, crossing = phase_margin(frequency, gain)
             margins[loop] = margin
-            print(f"# {loop}: {margin:.1f} deg at {crossing / 1e6:.3g} MHz, dc loop gain {abs(gain[0]):.3g}",
-                  file=sys.stderr)
+            print(f"# {loop}: {margin:.1f} deg at {crossing / 1e6:.3g} MHz, loop gain {abs(gain[0]):.3g} at {frequency[0]:.3g} Hz")
             print(f"pm_{loop}_deg = {margin:.4g}")
+        for loop, subckt, device, instance, test_en in OPEN_LOOPS:
+            frequency, gain = ac_runs(context, loop, subckt, device, instance, test_en, cdet)
+            peak = float(np.max(np.abs(gain)))
+            print(f"{loop}_max_gain_db = {20 * np.log10(peak):.4g}")
+            if peak >= 1:
+                raise MeasureError(f"{loop} reaches a loop gain of {peak:.3g}, so it is a closed loop")
     except (MeasureError, SimulationError) as error:
-        print(f"# stability failed: {error}", file=sys.stderr)
+        print(f"stability failed: {error}", file=sys.stderr)
         return 1
     print(f"worst_pm_deg = {min(margins.values()):.4g}")
     return 0
