@@ -4,7 +4,8 @@
 .param trim1={floor(trim/2)-2*floor(trim/4)} trim0={trim-2*floor(trim/2)}
 
 * supply, reference current and baseline reference
-vsupply vdd_source 0 {vdd}
+.param supply_start={vdd} supply_ramp=1n
+vsupply vdd_source 0 dc {vdd} pwl(0 {supply_start} {supply_ramp} {vdd})
 rsupply vdd_source vdd 0.2
 iiref vdd iref 10u
 riref vdd iref 20meg

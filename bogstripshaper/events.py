@@ -145,34 +145,63 @@ def plan(time, current, inject, plate, busy, cinj_ff, vdd):
     return expected, reference, quiet, overloads
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="event error of the whole-channel run")
-    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
-    args = parser.parse_args(argv)
-    folder = Path(args.folder)
-    try:
-        _, data = read_table(folder / "sim.txt", 8)
-        time, out, inject, plate, current, busy, density, bias = data.T
-        netlist = (folder / "cells.spice").read_text()
-        cinj = injection_capacitance(netlist, float(density[0]), float(bias[0]))
-        vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
-        expected, reference, quiet, _ = plan(time, current, inject, plate, busy, cinj, vdd)
-        errors, gain = event_errors(time, out, expected, reference, quiet)
-        tests = sum(name.startswith("test pulse") for name, _, _ in expected)
-        for missing in range(tests, TEST_PULSES):
-            errors[f"test pulse {missing + 1} never fired"] = MISSING
-        if tests > TEST_PULSES:
-            errors[f"{tests - TEST_PULSES} test pulses more than programmed"] = MISSING
-        externals = len(expected) - tests
-        if externals != EXTERNAL_EVENTS:
-            raise MeasureError(f"the stimulus holds {externals} external events, the deck fires {EXTERNAL_EVENTS}")
-    except (MeasureError, OSError) as error:
-        print(f"sim post failed: {error}", file=sys.stderr)
-        return 1
+def load(folder, name):
+    _, data = read_table(folder / name, 8)
+    time, out, inject, plate, current, busy, density, bias = data.T
+    netlist = (folder / "cells.spice").read_text()
+    cinj = injection_capacitance(netlist, float(density[0]), float(bias[0]))
+    return time, out, inject, plate, current, busy, cinj
+
+
+def run_sim(folder, vdd):
+    time, out, inject, plate, current, busy, cinj = load(folder, "sim.txt")
+    expected, reference, quiet, _ = plan(time, current, inject, plate, busy, cinj, vdd)
+    errors, gain = event_errors(time, out, expected, reference, quiet)
+    tests = sum(name.startswith("test pulse") for name, _, _ in expected)
+    for missing in range(tests, TEST_PULSES):
+        errors[f"test pulse {missing + 1} never fired"] = MISSING
+    if tests > TEST_PULSES:
+        errors[f"{tests - TEST_PULSES} test pulses more than programmed"] = MISSING
+    externals = len(expected) - tests
+    if externals != EXTERNAL_EVENTS:
+        raise MeasureError(f"the stimulus holds {externals} external events, the deck fires {EXTERNAL_EVENTS}")
     for name, value in errors.items():
         print(f"# {name}: {value:+.2f} %")
     print(f"event_error_pct = {worst_error(errors):.4g}")
     print(f"gain_mv_fc = {gain * 1e3:.4g}")
+
+
+def run_injector(folder, vdd):
+    """Gain through the injector at one test pulse against one 10 fC external charge, in %."""
+    time, out, inject, plate, current, _, cinj = load(folder, "injector.txt")
+    external = charges(time, current)
+    if len(external) != 1:
+        raise MeasureError(f"{len(external)} external charges, the deck fires one")
+    edges = rising_edges(time, inject, vdd / 2)
+    if len(edges) != 1:
+        raise MeasureError(f"{len(edges)} test pulses, the sequencer was programmed for one")
+    start, charge = external[0]
+    step = step_at(time, plate, edges[0])
+    expected = [("external", start, charge), ("test pulse", edges[0], cinj * step)]
+    errors, gain = event_errors(time, out, expected, "external")
+    print(f"# step {step * 1e3:.3f} mV on {cinj:.1f} fF, {cinj * step:.3f} fC")
+    print(f"gain_error_pct = {errors['test pulse']:.4g}")
+    print(f"external_gain_mv_fc = {gain * 1e3:.4g}")
+    print(f"test_charge_fc = {cinj * step:.4g}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="event errors of the whole-channel runs")
+    parser.add_argument("bench", choices=("sim", "injector"))
+    parser.add_argument("--folder", default=None)
+    args = parser.parse_args(argv)
+    folder = Path(args.folder) if args.folder else Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    try:
+        (run_sim if args.bench == "sim" else run_injector)(folder, vdd)
+    except (MeasureError, OSError) as error:
+        print(f"{args.bench} post failed: {error}", file=sys.stderr)
+        return 1
     return 0
 
 

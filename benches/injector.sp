@@ -1,0 +1,68 @@
+* gain through the injector at code 6, fired by the sequencer, against 10 fC of external charge
+.param trim=8 cdet=50p
+.include circuit/channel.spice
+.include build/bench/outstage_x63.spice
+.include benches/fixture.inc
+.include benches/sequencer_cosim.inc
+
+* strip: 10 fC of external charge
+cdet in 0 {cdet}
+vcharge in charge 0
+iq charge 0 pwl(0 0
++ 1u 0 1.0005u 6.6667u 1.0015u 6.6667u 1.002u 0)
+
+* slow control: 10 MHz clock, reset of the logic, start at 3 us
+vclk clk_source 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
+rclk clk_source clk 1k
+vrst_logic rst_logic_source 0 pwl(0 0 200n 0 201n {vdd})
+rrst_logic rst_logic_source rst_n_logic 1k
+vstart start_source 0 pwl(0 0 2.96u 0 2.961u {vdd} 3.06u {vdd} 3.061u 0)
+rstart start_source start 1k
+
+* the channel left reset long before this run
+vrst_n rst_n_source 0 {vdd}
+rrst_n rst_n_source rst_n 1k
+
+* amplitude 6, one pulse, period 2
+vamplitude_high amplitude_high 0 {vdd}
+vamplitude_low amplitude_low 0 0
+ramplitude4 amplitude_low amplitude4 1k
+ramplitude3 amplitude_low amplitude3 1k
+ramplitude2 amplitude_high amplitude2 1k
+ramplitude1 amplitude_high amplitude1 1k
+ramplitude0 amplitude_low amplitude0 1k
+rpulses7 amplitude_low pulses7 1k
+rpulses6 amplitude_low pulses6 1k
+rpulses5 amplitude_low pulses5 1k
+rpulses4 amplitude_low pulses4 1k
+rpulses3 amplitude_low pulses3 1k
+rpulses2 amplitude_low pulses2 1k
+rpulses1 amplitude_low pulses1 1k
+rpulses0 amplitude_high pulses0 1k
+rperiod7 amplitude_low period7 1k
+rperiod6 amplitude_low period6 1k
+rperiod5 amplitude_low period5 1k
+rperiod4 amplitude_low period4 1k
+rperiod3 amplitude_low period3 1k
+rperiod2 amplitude_low period2 1k
+rperiod1 amplitude_high period1 1k
+rperiod0 amplitude_low period0 1k
+
+* injection capacitance as modelled at this corner, for the post-processing
+vcap_density cap_density 0 {sw_cap_mim_ca*1e15}
+vcap_bias cap_bias 0 {sw_cap_mim_dw*1e6}
+
+.options method=gear gminsteps=10
+.control
+set num_threads=1
+setcs rundir = "$inputdir"
+setcs root = "$ROOT"
+save v(out) v(inject) v(xdut.xinjector.bot) i(vcharge) v(busy) v(cap_density) v(cap_bias)
+cd $root
+tran 2n 6u 0 2n
+cd $rundir
+set wr_singlescale
+set wr_vecnames
+wrdata injector.txt v(out) v(inject) v(xdut.xinjector.bot) i(vcharge) v(busy) v(cap_density) v(cap_bias)
+.endc
+.end
