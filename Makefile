@@ -29,7 +29,7 @@ sim: rtl
 	signoff sim signoff/channel.toml sim --corner tt
 
 trim: all
-	for corner in $(CORNERS); do $(PYTHON) -m bogstripshaper.bench trim --corner $$corner || exit 1; done
+	$(PYTHON) -m bogstripshaper.trimtable
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -13,7 +13,7 @@ from .trim import search
 
 TARGET_NS = 170.0
 # test_out peaks later than out for the same charge; typical difference at tt, mid code
-TEST_PATH_NS = 0.0
+TEST_PATH_NS = 4.6
 INL_CHARGES = (2, 5, 10, 20, 30, 40)
 
 
@@ -37,28 +37,42 @@ def trim_search(timeline):
     return code, peaking, dict(order)
 
 
-def run_trim(context):
+def trim_result(context, bare=True):
+    """Trim search at one corner, then the peaking time at out for external charge at the chosen code."""
     with channel.Timeline(context, "trim", charges=[10.0]) as timeline:
         code, test_ns, measured = trim_search(timeline)
         out = timeline.external(code, with_shape=True)[0]
     peaking = out["peaking"] * 1e9
-    figure("trim", "peaking_ns", peaking)
-    figure("trim", "code", code)
-    figure("trim", "test_path_ns", test_ns - peaking)
+    result = {
+        "peaking_ns": peaking,
+        "code": code,
+        "test_ns": test_ns,
+        "test_path_ns": test_ns - peaking,
+        "tail_pct": out["tail_pct"],
+        "rise_half_ns": out["rise_half"] * 1e9,
+        "fall_half_ns": out["fall_half"] * 1e9,
+        "gain_mv_fc": out["amplitude"] * 1e3 / 10.0,
+    }
     neighbours = [measured[c] for c in (code - 1, code + 1) if c in measured]
     if neighbours:
-        figure("trim", "step_pct", max(abs(n - test_ns) for n in neighbours) / test_ns * 100)
+        result["step_pct"] = max(abs(n - test_ns) for n in neighbours) / test_ns * 100
     if channel.MID_CODE in measured:
-        figure("trim", "mid_code_test_ns", measured[channel.MID_CODE])
-    figure("trim", "tail_pct", out["tail_pct"])
-    figure("trim", "rise_half_ns", out["rise_half"] * 1e9)
-    figure("trim", "fall_half_ns", out["fall_half"] * 1e9)
-    if context.seed is None:
+        result["mid_code_test_ns"] = measured[channel.MID_CODE]
+    if bare:
         with channel.Timeline(context, "trim_bare", charges=[10.0], cdet="2p") as timeline:
             bare_code, _, _ = trim_search(timeline)
-            bare = timeline.external(code)[0]
-        figure("trim", "bare_shift_ns", peaking - bare["peaking"] * 1e9)
-        figure("trim", "bare_code", bare_code)
+            found = timeline.external(code)[0]
+        result["bare_shift_ns"] = peaking - found["peaking"] * 1e9
+        result["bare_code"] = bare_code
+    return result
+
+
+def run_trim(context):
+    result = trim_result(context, bare=context.seed is None)
+    for name in ("peaking_ns", "code", "test_path_ns", "step_pct", "mid_code_test_ns", "tail_pct",
+                 "rise_half_ns", "fall_half_ns", "bare_shift_ns", "bare_code"):
+        if name in result:
+            figure("trim", name, result[name])
 
 
 def run_gain(context):
@@ -90,19 +104,27 @@ def run_noise(context):
     with channel.Timeline(context, "noise", charges=[10.0], cdet=cdet) as timeline:
         code, _, _ = trim_search(timeline)
         out = timeline.external(code)[0]
-        log = timeline.session.command("noise v(out) iq dec 20 100 1g 1")
-        timeline.session.command("setplot noise1")
-        path = timeline.session.folder / "noise.txt"
-        path.unlink(missing_ok=True)
-        timeline.session.command(f"wrdata {path.name} onoise_spectrum")
-        timeline.session.command("setplot noise2")
-        totals = timeline.session.command("print all")
-    _, data = read_table(path, 2, stop=1e9)
+    lines = channel.bench(context, code, cdet, test_en=1)
+    body = "\n".join(lines + [
+        ".options gminsteps=10",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "noise v(out) iq dec 20 100 1g 1",
+        "setplot noise1",
+        "wrdata noise.txt onoise_spectrum",
+        "setplot noise2",
+        "print all",
+        ".endc",
+    ])
+    folder, log = context.run("noise_spectrum", f"noise at {context.corner}", body, outputs=("noise.txt",))
+    _, data = read_table(folder / "noise.txt", 2, stop=1e9)
     gain = out["amplitude"] / 10e-15
     enc = enc_electrons(data[:, 0], data[:, 1], gain)
     figure("noise", "enc_e", enc)
     figure("noise", "code", code)
-    contributors = {name: float(value) for name, value in CONTRIBUTOR.findall(totals)
+    contributors = {name: float(value) for name, value in CONTRIBUTOR.findall(log)
                     if not name.endswith(MECHANISMS)}
     total = sum(value ** 2 for value in contributors.values())
     for name, value in sorted(contributors.items(), key=lambda item: -item[1])[:8]:

@@ -1,16 +1,18 @@
-"""The channel in its bench, run as one transient in which the trim code changes between slots.
+"""The channel in its bench: a trim search on test pulses, then external charges at the chosen code.
 
-Every slot lasts SLOT. The first SEARCH_SLOTS slots each carry a test pulse (code 6 through the
-injector, read at test_out); the slots after them carry external charges. This is how a tester
-trims a channel: it sets a code, fires a pulse, reads the peaking time and moves on.
+The search runs as one transient of SEARCH_SLOTS slots, each with a test pulse (code 6 through the
+injector, read at test_out), and the code changes between slots. This is how a tester trims a
+channel: it sets a code, waits, fires a pulse, reads the peaking time and moves on. The external
+charges then run from a settled start at the chosen code.
 """
 
 from .measure import MeasureError, pulse, read_table, shape
 from .session import Session
 from .spice import ROOT
 
-SLOT = 1.5e-6
-LEAD = 0.4e-6
+SLOT = 2.0e-6
+# a new code settles for this long before its test pulse
+LEAD = 1.45e-6
 INJECT_WIDTH = 0.5e-6
 SEARCH_SLOTS = 6
 STEP = 2e-9
@@ -60,7 +62,7 @@ def arrival(start):
 
 def bench(context, trim, cdet="50p", events=(), code=CODE_10FC, inject=(), test_en=0, rst_n=1):
     lines = [f".param trim={trim} cdet={cdet}", f".include {ROOT / 'benches' / 'fixture.inc'}", "cdet in 0 {cdet}"]
-    lines.append(charge(events) if events else "iq in 0 0")
+    lines.append(charge(events) if events else "iq in 0 dc 0 ac 1")
     for index, bit in enumerate(bits(code, 5)):
         lines += level(f"code{index}", f"code{index}", bit * context.vdd)
     lines += edges("inject", "inject", [change for pair in inject for change in ((pair[0], 1), (pair[1], 0))],
@@ -83,19 +85,20 @@ def charge_start(index):
 
 
 class Timeline:
-    """One transient of the channel: test pulses in the search slots, then external charges."""
+    """One transient of test pulses in which the code changes between slots, then a settled run of external charges."""
 
     NODES = ("out", "test_out", "xdut.xinjector.bot", "inject")
 
     def __init__(self, context, name, charges=(), cdet="50p", trim=MID_CODE):
         self.context = context
+        self.name = name
+        self.cdet = cdet
         self.charges = list(charges)
         self.trim = trim
         self.slot = 0
-        self.slots = SEARCH_SLOTS + len(self.charges)
+        self.slots = SEARCH_SLOTS
         injections = [(test_rise(index), test_rise(index) + INJECT_WIDTH) for index in range(SEARCH_SLOTS)]
-        events = [(charge_start(SEARCH_SLOTS + index), femtocoulomb) for index, femtocoulomb in enumerate(self.charges)]
-        lines = bench(context, trim, cdet, events=events, inject=injections, test_en=1)
+        lines = bench(context, trim, cdet, inject=injections, test_en=1)
         lines += [".options method=gear gminsteps=10", f".save {' '.join(f'v({node})' for node in self.NODES)}"]
         self.session = Session(context, name, f"{name} at {context.corner}", "\n".join(lines))
         self.started = False
@@ -135,7 +138,7 @@ class Timeline:
         self.slot += 1
         data = self.record()
         time = data[:, 0]
-        found = pulse(time, data[:, 2], test_rise(index) + EDGE / 2, window=INJECT_WIDTH - 50e-9)
+        found = pulse(time, data[:, 2], test_rise(index) + EDGE / 2, window=INJECT_WIDTH - 50e-9, drift=True)
         plate = data[:, 3]
         rise = test_rise(index)
         before = plate[(time > rise - 50e-9) & (time < rise)]
@@ -147,18 +150,32 @@ class Timeline:
         return found
 
     def external(self, code, with_shape=False):
-        """Every external charge of the run, at one code, each at out: amplitude, peaking time and shape."""
-        self.set_trim(code)
-        self.run_to(self.slots * SLOT)
-        data = self.record()
-        if data[-1, 0] < self.slots * SLOT * (1 - 1e-6):
-            raise MeasureError("the run ended early")
+        """Every external charge of the run at one code, each at out, in a run of its own from a settled start."""
+        slots = len(self.charges)
+        stop = slots * SLOT
+        events = [(charge_start(index), femtocoulomb) for index, femtocoulomb in enumerate(self.charges)]
+        lines = bench(self.context, code, self.cdet, events=events, test_en=1)
+        body = "\n".join(lines + [
+            ".options method=gear gminsteps=10",
+            ".control",
+            "set num_threads=1",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            "save v(out)",
+            f"tran {STEP} {stop:.9g} 0 {STEP}",
+            "wrdata wave.txt v(out)",
+            ".endc",
+        ])
+        folder, _ = self.context.run(f"{self.name}_external", f"{self.name} external charge at {self.context.corner}",
+                                     body, outputs=("wave.txt",))
+        _, data = read_table(folder / "wave.txt", 2, stop=stop)
         results = []
         for index, femtocoulomb in enumerate(self.charges):
-            start = arrival(charge_start(SEARCH_SLOTS + index))
-            measure = shape if with_shape else pulse
-            found = measure(data[:, 0], data[:, 1], start, 0.9e-6) if with_shape else \
-                measure(data[:, 0], data[:, 1], start, 0.6e-6)
+            start = arrival(charge_start(index))
+            if with_shape:
+                found = shape(data[:, 0], data[:, 1], start, SLOT - LEAD + 0.3e-6)
+            else:
+                found = pulse(data[:, 0], data[:, 1], start, 0.6e-6)
             found["charge_fc"] = femtocoulomb
             results.append(found)
         return results

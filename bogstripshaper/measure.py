@@ -74,11 +74,25 @@ def peak(time, value, start, stop, polarity=1):
     return float(vertex), float(a * vertex * vertex + b * vertex + c)
 
 
-def pulse(time, value, arrival, window=1e-6, polarity=1):
-    """Amplitude over the baseline and peaking time (from the charge's arrival) of one pulse."""
-    level = baseline(time, value, arrival)
-    when, top = peak(time, value, arrival, arrival + window, polarity)
-    amplitude = polarity * (top - level)
+def pulse(time, value, arrival, window=1e-6, polarity=1, drift=False):
+    """Amplitude over the baseline and peaking time (from the charge's arrival) of one pulse.
+
+    With drift, the baseline is a straight line fitted to the 200 ns before the arrival and carried
+    under the pulse, so that a baseline still settling does not bias the peak.
+    """
+    if drift:
+        before = (time >= arrival - 200e-9) & (time < arrival)
+        if before.sum() < 5:
+            raise MeasureError(f"no baseline samples before {arrival:.4g} s")
+        slope, offset = np.polyfit(time[before] - arrival, value[before], 1)
+        line = offset + slope * (time - arrival)
+        when, top = peak(time, value - line, arrival, arrival + window, polarity)
+        amplitude = polarity * top
+        level = float(offset)
+    else:
+        level = baseline(time, value, arrival)
+        when, top = peak(time, value, arrival, arrival + window, polarity)
+        amplitude = polarity * (top - level)
     if amplitude <= 0:
         raise MeasureError(f"no pulse after {arrival:.4g} s")
     return {"amplitude": amplitude, "peaking": when - arrival, "baseline": level, "time": when}

@@ -31,7 +31,7 @@ class Context:
             self.seed = os.environ.get("SIGNOFF_SEED") or None
         else:
             self.corner = corner or "tt"
-            self.directory = Path(directory or ROOT / "build" / "run" / self.corner)
+            self.directory = Path(directory or ROOT / "build" / "run" / self.corner).resolve()
             self.directory.mkdir(parents=True, exist_ok=True)
             self.header = self.directory / "header.spice"
             self.header.write_text(header(self.corner))

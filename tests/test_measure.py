@@ -142,3 +142,16 @@ def test_read_table_rejects_truncated_and_garbled(tmp_path):
         measure.read_table(write(tmp_path / "empty.txt", ""), 2)
     with pytest.raises(MeasureError):
         measure.read_table(tmp_path / "missing.txt", 2)
+
+
+def test_drifting_baseline_is_taken_out():
+    time = record()
+    ramp = -2e4 * (time - ARRIVAL)
+    value = crrc4(time) + ramp
+    found = measure.pulse(time, value, ARRIVAL, drift=True)
+    assert found["amplitude"] == pytest.approx(0.1, rel=2e-3)
+    assert found["peaking"] == pytest.approx(4 * TAU, abs=0.3e-9)
+    # a flat baseline under the same ramp reads a lower, earlier peak
+    flat = measure.pulse(time, value, ARRIVAL)
+    assert flat["amplitude"] < 0.098
+    assert flat["peaking"] < 4 * TAU - 1e-9

@@ -8,22 +8,25 @@ from scipy import optimize, signal
 from bogstripshaper.gmid import load
 
 # chain
-PEAK = 170e-9
-TAU_CSA = 9e-9
+# the output stage adds about 14 ns at tt and test_out another 5 ns, so bq2 peaks that much earlier at mid
+# code; the chain model peaks 3 ns early against the block simulation with the csa
+PEAK = 150e-9
+# the csa settles with one dominant pole of about 21 ns at 50 pF
+TAU_CSA = 21e-9
 ORDER = 5
 TAU_0 = 80e-9
 Q_START = 0.8
-Q_SECOND = 0.35
-DAMPING_SECOND = 2.0
+Q_SECOND = 0.6
+DAMPING_SECOND = 0.6
 CF = 400e-15
 CPZ = 5 * CF
 C_S = 1e-12
 CSA_GAIN = 1 / CF
 TARGET_BQ2 = 15.5e-3 / 7
 SWING_LIMIT = 80e-3
-# bq2 gain in simulation over the ideal chain at tt: the csa steps 2.68 mV/fC (mim perimeter) and stage 1
-# peaks 10% above the ideal, so the input ota is set lower by this ratio
-GAIN_TRIM = 2.214 / 2.506
+# bq2 gain simulated with the csa block over the ideal chain at tt; the csa loses about 10% to its finite
+# loop gain at 50 pF, so the input ota is set by this ratio
+GAIN_TRIM = 2.214 / 2.506 * 2.214 / 1.961
 CHARGE_MAX = 40
 
 # kit corner factors of res_high_po and cap_mim_m3_1 with temperature, from a 100-square resistor
@@ -33,12 +36,23 @@ VREP = {"tt": 0.871, "slow_cold": 0.567, "fast_hot": 1.172}
 
 # biquads
 GM_UNIT = 0.38e-3
+# second biquad runs at a higher impedance level scale for lower kT/C noise at bq2
+GM_SECOND = 1.5
+VCM_RATIO = 0.55
+# shared tails carry the pair's common current through the two halves of the degeneration resistor
+SHARED_TAIL = True
+# the input ota's nfet mirror is long and degenerated because its flicker noise dominated the shaper
+MIRROR_INPUT_L = 2.0
+GM_ID_MIRROR_INPUT = 10
+MIRROR_DROP = 0.15
+# stage 1 and replica mirrors, same reason
+MIRROR_AMP_DROP = 0.2
 GM_ID_PAIR = 20
 GM_ID_TAIL = 22
-GM_ID_PTAIL = 12
+GM_ID_PTAIL = 16
 GM_ID_LOAD = 12
-GM_ID_INPUT = 14
-DEGENERATION = 1.0
+GM_ID_INPUT = 16
+DEGENERATION = 0.75
 DEGENERATION_INPUT = 1.25
 IBQ = 10e-6
 IBN = 10e-6
@@ -52,17 +66,17 @@ LOAD_BQ2 = 0.3e-12
 # the mirror diode sits about 0.4 V below the ota output, which leaves the output 3% short of current
 # and shifts bq2 by -33 mV at tt; the output side of each nfet ota's mirror is drawn wider by that amount
 MIRROR_SKEW = 1.03
-DIVIDER_TOTAL = 100e3
+DIVIDER_TOTAL = 60e3
 
 # stage 1 and replica
 CSA_DENSITY = 1.5e-3 / 2000
 STAGE1_PAIR = 20e-6
 STAGE1_OUT = 50e-6
 REPLICA_PAIR = 10e-6
-REPLICA_OUT = 20e-6
+REPLICA_OUT = 40e-6
 STAGE1_CROSSOVER = 30e6
 REPLICA_CROSSOVER = 8e6
-REPLICA_FILTER = 2e-12
+REPLICA_FILTER = 10e-12
 
 # res_high_po model values at tt
 RSH = 325.0
@@ -198,7 +212,8 @@ def network(poles=None):
     """gm and capacitors of the two biquads, and their dc gains from the swing limit."""
     poles = poles or place()
     w1, w2 = poles["w1"], poles["w2"]
-    gm = {"b": 0.5 * GM_UNIT, "c": GM_UNIT, "d": GM_UNIT, "h": GM_UNIT, "g": GM_UNIT}
+    second = GM_SECOND * GM_UNIT
+    gm = {"b": 0.5 * GM_UNIT, "c": GM_UNIT, "d": GM_UNIT, "h": second, "g": second}
     # first biquad: equal capacitors, q set by the half-size feedback ota
     c1 = c2 = math.sqrt(gm["b"] * gm["c"]) / w1
     gm["d"] = math.sqrt(gm["b"] * gm["c"]) / poles["q1"]
@@ -206,7 +221,7 @@ def network(poles=None):
     ratio = (poles["q2"] * DAMPING_SECOND) ** 2
     c4 = math.sqrt(gm["h"] * gm["g"] / ratio) / w2
     c3 = ratio * c4
-    gm["f"] = DAMPING_SECOND * GM_UNIT
+    gm["f"] = DAMPING_SECOND * second
     caps = {"c1": c1, "c2": c2, "c3": c3, "c4": c4}
     swings = simulate(gm | {"a": gm["b"], "e": gm["h"]}, caps)
     # gains: the first biquad fills the swing limit at bq1, the second makes up the rest
@@ -293,23 +308,39 @@ def ota_rows(name, gm, degeneration, corner="tt", kind="n"):
     tail_table = load("pfet" if kind == "p" else "nfet", corner)
     tail_gm_id = GM_ID_TAIL if kind == "n" else GM_ID_PTAIL
     tail_width = current / tail_table.at(L=1.0, gm_id=tail_gm_id)["id_w"]
-    load_width = current / mirror.at(L=1.0, gm_id=GM_ID_LOAD)["id_w"]
+    if kind == "n":
+        mirror_length, mirror_gm_id = 1.0, GM_ID_LOAD
+    else:
+        mirror_length, mirror_gm_id = MIRROR_INPUT_L, GM_ID_MIRROR_INPUT
+    load_width = current / mirror.at(L=mirror_length, gm_id=mirror_gm_id)["id_w"]
     ohms = 2 * degeneration / g
+    shared = SHARED_TAIL and kind == "n"
     rows = []
     for side in (1, 2):
         rows.append(fet(f"M{name}{side}", pair_kind, width, length,
                         f"gm/id {gm_id}, {current * 1e6:.0f} uA, g {g * 1e3:.2f} mS", fingers_for(width)))
     for side in (3, 4):
         rows.append(fet(f"M{name}{side}", "pfet" if kind == "p" else "nfet", tail_width, 1.0,
-                        f"tail gm/id {tail_gm_id}, {current * 1e6:.0f} uA", fingers_for(tail_width)))
+                        f"{'half of the shared' if shared else 'split'} tail gm/id {tail_gm_id}, {current * 1e6:.0f} uA",
+                        fingers_for(tail_width)))
     for side in (5, 6):
         skew = MIRROR_SKEW if side == 6 and kind == "n" else 1.0
-        rows.append(fet(f"M{name}{side}", load_kind, load_width * skew, 1.0,
-                        f"mirror gm/id {GM_ID_LOAD}, {current * 1e6:.0f} uA" + (", output skewed" if skew != 1 else ""),
+        rows.append(fet(f"M{name}{side}", load_kind, load_width * skew, mirror_length,
+                        f"mirror gm/id {mirror_gm_id}, {current * 1e6:.0f} uA" + (", output skewed" if skew != 1 else ""),
                         fingers_for(load_width)))
-    rows.append({"device": f"R{name}", "type": "res_high_po", "w": 1.0, "l": res_length(ohms, 1.0), "m": 1,
-                 "reason": f"{ohms:.0f} ohm, g r/2 = {degeneration}, gm {gm * 1e3:.3f} mS"})
-    rows[-1]["ohms"] = ohms
+    if shared:
+        for side in (1, 2):
+            rows.append({"device": f"R{name}{side}", "type": "res_high_po", "w": 1.0, "l": res_length(ohms / 2, 1.0),
+                         "m": 1, "ohms": ohms / 2,
+                         "reason": f"{ohms / 2:.0f} ohm, half of g r/2 = {degeneration}, gm {gm * 1e3:.3f} mS"})
+    else:
+        rows.append({"device": f"R{name}", "type": "res_high_po", "w": 1.0, "l": res_length(ohms, 1.0), "m": 1,
+                     "reason": f"{ohms:.0f} ohm, g r/2 = {degeneration}, gm {gm * 1e3:.3f} mS", "ohms": ohms})
+    if kind == "p":
+        drop = MIRROR_DROP / current
+        for side in (5, 6):
+            rows.append({"device": f"R{name}{side}", "type": "res_high_po", "w": 1.0, "l": res_length(drop, 1.0), "m": 1,
+                         "ohms": drop, "reason": f"mirror degeneration, {MIRROR_DROP * 1e3:.0f} mV"})
     for row in rows:
         row["current"] = current
     return rows
@@ -339,9 +370,12 @@ def amplifier_rows(name, pair_current, out_current, crossover, beta, load_cap, c
         {"device": f"C{name}C", "type": "cap_mim_m3_1", "w": mim_side(compensation), "l": mim_side(compensation), "m": 1,
          "reason": f"miller, crossover {crossover / 1e6:.0f} MHz at beta {beta:.2f}"},
         {"device": f"R{name}Z", "type": "res_high_po", "w": 1.0, "l": res_length(1.2 / g5, 1.0), "m": 1,
-         "reason": "zero nulling, 1.2/gm5"},
+         "reason": "zero nulling, 1.2/gm5", "ohms": 1.2 / g5},
     ]
-    rows[-1]["ohms"] = 1.2 / g5
+    drop = MIRROR_AMP_DROP / pair_current
+    for side in (3, 4):
+        rows.append({"device": f"R{name}{side}", "type": "res_high_po", "w": 1.0, "l": res_length(drop, 1.0), "m": 1,
+                     "ohms": drop, "reason": f"mirror degeneration, {MIRROR_AMP_DROP * 1e3:.0f} mV"})
     return rows
 
 
