@@ -23,7 +23,7 @@ PARAMS = ("id", "gm", "gds", "vdsat", "cgg")
 def deck(device, corner):
     sign = 1 if device == "nfet" else -1
     lines = [f"gm/id sweep of {device}_01v8 at {corner}", header(corner).rstrip()]
-    lines.append(f"vg g 0 0")
+    lines.append("vg g 0 0")
     for index, length in enumerate(LENGTHS):
         lines.append(f"vd{index} d{index} 0 {sign * VDS}")
         lines.append(

@@ -1,7 +1,6 @@
 """Loop gain by Tian's double injection at a broken MOS gate, and the phase margin it gives."""
 
 import math
-import re
 
 import numpy as np
 

@@ -101,3 +101,19 @@ simulation in this project.
      - medium
      - The string is biased at all times and the sequencer takes a period below 2 as 2.
      - sim bench (no event after busy falls); the period clamp waits for the logic bench
+   * - P1
+     - With tau_0 at 150 ns and biquads that do not ring, the pulse fell no faster than exp(-t/tau_0)
+       and held about 47% of its peak at twice the peaking time, far from near-Gaussian, while gain,
+       peaking time, INL and ENC could all pass.
+     - medium
+     - tau_0 is the real pole of a five-pole near-Gaussian set (80 ns) with the biquads' pairs placed
+       around it; the gain that then follows R_s is held by degenerating biquad 1's input OTA more
+       than the others.
+     - trim bench (tail_pct, half-height widths), row pulse_tail
+   * - P2
+     - A reference range of 30 mV reached only about 180 mV at out through the output stage's gain of
+       6, so a channel with 250 mV of offset left the holder on its limit.
+     - high
+     - The attenuator gives at least 50 mV at vx at every corner (about 300 mV at out); the baseline
+       bench fails when the held voltage comes within 100 mV of the ends of its span.
+     - baseline bench, rows baseline and baseline_hold_margin over 10 seeds at every corner

@@ -26,7 +26,7 @@ TARGET_BQ2 = 15.5e-3 / 7
 SWING_LIMIT = 80e-3
 # bq2 gain simulated with the csa block over the ideal chain at tt; the csa loses about 10% to its finite
 # loop gain at 50 pF, so the input ota is set by this ratio
-GAIN_TRIM = 2.214 / 2.506 * 2.214 / 1.961
+GAIN_TRIM = 2.214 / 2.506 * 2.214 / 1.961 * 1.10
 CHARGE_MAX = 40
 
 # kit corner factors of res_high_po and cap_mim_m3_1 with temperature, from a 100-square resistor
@@ -35,7 +35,7 @@ CORNER_RC = {"tt": (1.0, 1.0), "slow_cold": (1.0785, 1.1255), "fast_hot": (0.903
 VREP = {"tt": 0.871, "slow_cold": 0.567, "fast_hot": 1.172}
 
 # biquads
-GM_UNIT = 0.38e-3
+GM_UNIT = 0.5e-3
 # second biquad runs at a higher impedance level scale for lower kT/C noise at bq2
 GM_SECOND = 1.5
 VCM_RATIO = 0.55
@@ -51,9 +51,11 @@ GM_ID_PAIR = 20
 GM_ID_TAIL = 22
 GM_ID_PTAIL = 16
 GM_ID_LOAD = 12
+# pfet mirrors of the nfet otas; lower gm/id for less noise, limited by the pair's drain at slow_cold
+GM_ID_MIRROR = 10
 GM_ID_INPUT = 16
 DEGENERATION = 0.75
-DEGENERATION_INPUT = 1.25
+DEGENERATION_INPUT = 1.0
 IBQ = 10e-6
 IBN = 10e-6
 DIVIDER = 0.5
@@ -66,14 +68,14 @@ LOAD_BQ2 = 0.3e-12
 # the mirror diode sits about 0.4 V below the ota output, which leaves the output 3% short of current
 # and shifts bq2 by -33 mV at tt; the output side of each nfet ota's mirror is drawn wider by that amount
 MIRROR_SKEW = 1.03
-DIVIDER_TOTAL = 60e3
+DIVIDER_TOTAL = 40e3
 
 # stage 1 and replica
 CSA_DENSITY = 1.5e-3 / 2000
 STAGE1_PAIR = 20e-6
 STAGE1_OUT = 50e-6
 REPLICA_PAIR = 10e-6
-REPLICA_OUT = 40e-6
+REPLICA_OUT = 50e-6
 STAGE1_CROSSOVER = 30e6
 REPLICA_CROSSOVER = 8e6
 REPLICA_FILTER = 10e-12
@@ -309,7 +311,7 @@ def ota_rows(name, gm, degeneration, corner="tt", kind="n"):
     tail_gm_id = GM_ID_TAIL if kind == "n" else GM_ID_PTAIL
     tail_width = current / tail_table.at(L=1.0, gm_id=tail_gm_id)["id_w"]
     if kind == "n":
-        mirror_length, mirror_gm_id = 1.0, GM_ID_LOAD
+        mirror_length, mirror_gm_id = 1.0, GM_ID_MIRROR
     else:
         mirror_length, mirror_gm_id = MIRROR_INPUT_L, GM_ID_MIRROR_INPUT
     load_width = current / mirror.at(L=mirror_length, gm_id=mirror_gm_id)["id_w"]
@@ -476,7 +478,7 @@ def report():
         "mim " + " ".join(f"{k} {v * 1e12:.2f} pF" for k, v in net["mim"].items()),
         "peaks at 40 fC " + " ".join(f"{k} {v * 40e3:.1f} mV" for k, v in net["swings"].items() if k != "tp"),
     ]
-    for degeneration in (1.0, DEGENERATION_INPUT):
+    for degeneration in (DEGENERATION, DEGENERATION_INPUT):
         gains = corner_gain(poles, degeneration)
         lines.append(f"input ota g r/2 = {degeneration}: " + ", ".join(
             f"{c} gm x{v['gm_scale']:.3f} gain {v['gain'] * 100 - 100:+.1f} %" for c, v in gains.items()))
