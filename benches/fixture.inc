@@ -28,8 +28,8 @@ ctest test_out 0 5p
 
 * 63 idle test drivers of the other channels on the shared bus
 vidle vdd_idle 0 {vdd}
-vidle_in idle_in 0 {vdd/2}
-vidle_vx idle_vx 0 {(7*vdd/2-0.35)/6}
+vidle_in idle_in 0 {0.55*vdd}
+vidle_vx idle_vx 0 {(7*0.55*vdd-0.35)/6}
 iidle vdd_idle idle_ibn {63*10u}
 xidle vdd_idle 0 idle_in idle_vx idle_ibn 0 test_out outstage_x63
 

@@ -4,10 +4,15 @@
 * reference
 XMREF iref iref vss vss sky130_fd_pr__nfet_01v8 w=8.16 l=2 ad=2.366 as=2.366 pd=16.90 ps=16.90 $ gm/id 13.5 at 10 ua
 
+* mirror gate filter
+XRG1 iref gfilt vss sky130_fd_pr__res_high_po w=0.35 l=500.805 $ 0.5 mohm each, 5 us with cg
+XRG2 gfilt mirror vss sky130_fd_pr__res_high_po w=0.35 l=500.805
+XCG mirror vss sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85 $ 5 pf, reference noise off every copy
+
 * sinks
-XMSCSA csa_ibp iref vss vss sky130_fd_pr__nfet_01v8 w=8.16 l=2 ad=2.366 as=2.366 pd=16.90 ps=16.90
-XMSINJ inj_ibp iref vss vss sky130_fd_pr__nfet_01v8 w=8.16 l=2 ad=2.366 as=2.366 pd=16.90 ps=16.90
-XMSP pmaster iref vss vss sky130_fd_pr__nfet_01v8 w=8.16 l=2 ad=2.366 as=2.366 pd=16.90 ps=16.90
+XMSCSA csa_ibp mirror vss vss sky130_fd_pr__nfet_01v8 w=8.16 l=2 ad=2.366 as=2.366 pd=16.90 ps=16.90
+XMSINJ inj_ibp mirror vss vss sky130_fd_pr__nfet_01v8 w=8.16 l=2 ad=2.366 as=2.366 pd=16.90 ps=16.90
+XMSP pmaster mirror vss vss sky130_fd_pr__nfet_01v8 w=8.16 l=2 ad=2.366 as=2.366 pd=16.90 ps=16.90
 
 * sources
 XMPM pmaster pmaster vdd vdd sky130_fd_pr__pfet_01v8 w=5.045 l=1 ad=1.463 as=1.463 pd=10.67 ps=10.67 $ gm/id 8 at 10 ua
@@ -16,6 +21,9 @@ XMPSHP shp_ibn pmaster vdd vdd sky130_fd_pr__pfet_01v8 w=5.045 l=1 ad=1.463 as=1
 XMPOS os_ibn pmaster vdd vdd sky130_fd_pr__pfet_01v8 w=5.045 l=1 ad=1.463 as=1.463 pd=10.67 ps=10.67
 XMPTD td_ibn pmaster vdd vdd sky130_fd_pr__pfet_01v8 w=5.045 l=1 ad=1.463 as=1.463 pd=10.67 ps=10.67
 XMPBLH blh_ibn pmaster vdd vdd sky130_fd_pr__pfet_01v8 w=5.045 l=1 ad=1.463 as=1.463 pd=10.67 ps=10.67
+
+* injector gate line
+XCLINE vdd inj_ibp sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56 $ 10 pf, 1.3 mhz pole with the injector's diode
 
 * trim inverters
 XMI0N tn0 trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -52,12 +60,12 @@ XMB3N eb3n eb3x vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 
 XMB3P eb3n eb3x vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * fine stage, 1 to 1.39
-XMFA0 ifine iref vss vss sky130_fd_pr__nfet_01v8 w=12.78 l=2 ad=3.706 as=3.706 pd=26.14 ps=26.14 $ 17.6 ua unit, four times the output
-XMFA1 fa1 iref vss vss sky130_fd_pr__nfet_01v8 w=1.94 l=2 ad=0.563 as=0.563 pd=4.46 ps=4.46 $ +11.5 % of the unit
+XMFA0 ifine mirror vss vss sky130_fd_pr__nfet_01v8 w=12.78 l=2 ad=3.706 as=3.706 pd=26.14 ps=26.14 $ 17.6 ua unit, four times the output
+XMFA1 fa1 mirror vss vss sky130_fd_pr__nfet_01v8 w=1.94 l=2 ad=0.563 as=0.563 pd=4.46 ps=4.46 $ +11.5 % of the unit
 XMFS1 ifine ea1 fa1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
-XMFA2 fa2 iref vss vss sky130_fd_pr__nfet_01v8 w=2.11 l=2 ad=0.612 as=0.612 pd=4.80 ps=4.80 $ +12.5 % of the unit
+XMFA2 fa2 mirror vss vss sky130_fd_pr__nfet_01v8 w=2.11 l=2 ad=0.612 as=0.612 pd=4.80 ps=4.80 $ +12.5 % of the unit
 XMFS2 ifine ea2 fa2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
-XMFA3 fa3 iref vss vss sky130_fd_pr__nfet_01v8 w=2.53 l=2 ad=0.734 as=0.734 pd=5.64 ps=5.64 $ +15.0 % of the unit
+XMFA3 fa3 mirror vss vss sky130_fd_pr__nfet_01v8 w=2.53 l=2 ad=0.734 as=0.734 pd=5.64 ps=5.64 $ +15.0 % of the unit
 XMFS3 ifine ea3 fa3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
 
 * coarse stage, 1 to 3.69
@@ -70,13 +78,14 @@ XMCS2 shp_ibq tn3 cb2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.580 as=0.580 p
 XMCB3 cb3 ifine vdd vdd sky130_fd_pr__pfet_01v8 w=5.51 l=2 ad=1.598 as=1.598 pd=11.60 ps=11.60 $ +1.30 of the unit
 XMCS3 shp_ibq eb3n cb3 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58
 
-* mid-supply reference
-XRT vdd vcm vss sky130_fd_pr__res_high_po w=0.35 l=178
-XRB vcm vss vss sky130_fd_pr__res_high_po w=0.35 l=178
+* common-mode reference
+XRT vdd vcm vss sky130_fd_pr__res_high_po w=0.35 l=160.08 $ 160 kohm, vcm at 0.55 vdd
+XRB vcm vss vss sky130_fd_pr__res_high_po w=0.35 l=195.86 $ 196 kohm
 XCVCM vcm vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 
 * wire estimate
 Cw_iref iref vss 20f
+Cw_mirror mirror vss 20f
 Cw_pmaster pmaster vss 20f
 Cw_ifine ifine vss 10f
 Cw_vcm vcm vss 20f

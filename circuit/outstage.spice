@@ -9,15 +9,17 @@ XMi2p enp enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2
 
 * bias gate, grounded when idle
 XM0 ibn ibn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA diode, vov near 0.15
-XMbs ibn enp bias vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ carries no current
+XMbs ibn enp bs vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ carries no current
+XRb bs bias vss sky130_fd_pr__res_high_po w=0.35 l=99.6 $ 100 kOhm, with XCb a 1.6 MHz noise filter
+XCb bias vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF, settles well inside the 1.6 us before the first test pulse
 XMbo bias enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
 
 * first stage
-XM5 tail bias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.6 as=0.6 pd=4.4 ps=4.4 $ 2 fingers of the diode, 20 uA
-XM1 n1 in tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ gm/id near 18 at 10 uA
-XM2 n2 fb tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ pair with XM1
-XM3 n2 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror, vov near 0.2
-XM4 n1 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pair with XM3
+XM5 tail bias vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3 um fingers, 30 uA
+XM1 n1 in tail vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ gm/id near 20 at 15 uA, large for 1/f
+XM2 n2 fb tail vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ pair with XM1
+XM3 n2 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ wide, keeps n2 near 0.4 V at slow_cold
+XM4 n1 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ pair with XM3
 XM8 n1 enp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds XM6 off when idle
 
 * output devices
@@ -27,8 +29,8 @@ XM7 out bias vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=10 ad=3 as=3 pd=22 ps
 * miller compensation, opened at out when idle
 XM9 nc enp out vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, its junction sits on the bus
 XM10 nc enb out vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small, its junction sits on the bus
-XCc nc nz sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1 $ 0.3 pF, loop crossover near 11 MHz
-XRz nz n1 vss sky130_fd_pr__res_high_po w=0.35 l=4 $ 5 kOhm, zero near the output pole
+XCc nc nz sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65 $ 0.5 pF, crossover near 9 MHz, 13 ns delay
+XRz nz n1 vss sky130_fd_pr__res_high_po w=0.35 l=3 $ 4 kOhm, balances the delay of 2 pF and of the bus
 
 * feedback divider, gain 7
 XR1 out r1 vss sky130_fd_pr__res_high_po w=0.35 l=39.3 $ 40 kOhm unit
@@ -38,8 +40,7 @@ XR4 r3 r4 vss sky130_fd_pr__res_high_po w=0.35 l=39.3 $ unit
 XR5 r4 r5 vss sky130_fd_pr__res_high_po w=0.35 l=39.3 $ unit
 XR6 r5 fb vss sky130_fd_pr__res_high_po w=0.35 l=39.3 $ unit
 XR7 fb nb vss sky130_fd_pr__res_high_po w=0.35 l=39.3 $ unit
-XM11 nb enp vx vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ with XM12 about 1 kOhm at slow_cold
-XM12 nb enb vx vx sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=4 ad=4.8 as=4.8 pd=35.2 ps=35.2 $ own well on vx, no body effect
+XM12 nb enb vx vx sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=6 ad=6.96 as=6.96 pd=49.74 ps=49.74 $ own well on vx, 0.9 kOhm at slow_cold; larger loads the bus
 
 Cw_out out vss 20f $ wire estimate
 Cw_n1 n1 vss 5f $ wire estimate

@@ -16,8 +16,10 @@ XMPZ5 csa vgf sum vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.
 * stage 1
 XMS1 sd sum vdd vdd sky130_fd_pr__pfet_01v8 w=26.665 l=0.25 nf=3 ad=5.155 as=5.155 pd=36.71 ps=36.71 $ csa input density, 20 uA
 XMS2 sx vrep vdd vdd sky130_fd_pr__pfet_01v8 w=26.665 l=0.25 nf=3 ad=5.155 as=5.155 pd=36.71 ps=36.71 $ csa input density, 20 uA
-XMS3 sd sd vss vss sky130_fd_pr__nfet_01v8 w=6.855 l=1 ad=1.988 as=1.988 pd=14.29 ps=14.29 $ mirror gm/id 12
-XMS4 sx sd vss vss sky130_fd_pr__nfet_01v8 w=6.855 l=1 ad=1.988 as=1.988 pd=14.29 ps=14.29 $ mirror gm/id 12
+XMS3 sd sd sm3 vss sky130_fd_pr__nfet_01v8 w=6.855 l=1 ad=1.988 as=1.988 pd=14.29 ps=14.29 $ mirror gm/id 12
+XMS4 sx sd sm4 vss sky130_fd_pr__nfet_01v8 w=6.855 l=1 ad=1.988 as=1.988 pd=14.29 ps=14.29 $ mirror gm/id 12
+XRS3 sm3 vss vss sky130_fd_pr__res_high_po w=1 l=29.57 $ mirror degeneration, 200 mV
+XRS4 sm4 vss vss sky130_fd_pr__res_high_po w=1 l=29.57 $ mirror degeneration, 200 mV
 XMS5 st1 sx vss vss sky130_fd_pr__nfet_01v8 w=8.67 l=0.5 ad=2.514 as=2.514 pd=17.92 ps=17.92 $ gm/id 12, 50 uA, pole 99 MHz
 XMS6 st1 pbn vdd vdd sky130_fd_pr__pfet_01v8 w=72.455 l=1 nf=8 ad=10.506 as=13.132 pd=74.77 ps=93.47 $ load 50 uA, gm/id 12
 XCSC sx sz sky130_fd_pr__cap_mim_m3_1 w=15.98 l=15.98 $ miller, crossover 30 MHz at beta 0.32
@@ -28,88 +30,99 @@ XRS sum st1 vss sky130_fd_pr__res_high_po w=1 l=244.74 $ 80 kohm, tau_0 80 ns
 * replica of the rest level
 XMR1 rd rep vdd vdd sky130_fd_pr__pfet_01v8 w=13.335 l=0.25 nf=2 ad=1.934 as=3.867 pd=13.92 ps=27.83 $ csa input density, 10 uA
 XMR2 rx vrep vdd vdd sky130_fd_pr__pfet_01v8 w=13.335 l=0.25 nf=2 ad=1.934 as=3.867 pd=13.92 ps=27.83 $ csa input density, 10 uA
-XMR3 rd rd vss vss sky130_fd_pr__nfet_01v8 w=3.425 l=1 ad=0.993 as=0.993 pd=7.43 ps=7.43 $ mirror gm/id 12
-XMR4 rx rd vss vss sky130_fd_pr__nfet_01v8 w=3.425 l=1 ad=0.993 as=0.993 pd=7.43 ps=7.43 $ mirror gm/id 12
-XMR5 rep rx vss vss sky130_fd_pr__nfet_01v8 w=3.465 l=0.5 ad=1.005 as=1.005 pd=7.51 ps=7.51 $ gm/id 12, 20 uA, pole 127 MHz
-XMR6 rep pbn vdd vdd sky130_fd_pr__pfet_01v8 w=28.98 l=1 nf=3 ad=5.603 as=5.603 pd=39.80 ps=39.80 $ load 20 uA, gm/id 12
+XMR3 rd rd rm3 vss sky130_fd_pr__nfet_01v8 w=3.425 l=1 ad=0.993 as=0.993 pd=7.43 ps=7.43 $ mirror gm/id 12
+XMR4 rx rd rm4 vss sky130_fd_pr__nfet_01v8 w=3.425 l=1 ad=0.993 as=0.993 pd=7.43 ps=7.43 $ mirror gm/id 12
+XRR3 rm3 vss vss sky130_fd_pr__res_high_po w=1 l=60.31 $ mirror degeneration, 200 mV
+XRR4 rm4 vss vss sky130_fd_pr__res_high_po w=1 l=60.31 $ mirror degeneration, 200 mV
+XMR5 rep rx vss vss sky130_fd_pr__nfet_01v8 w=8.67 l=0.5 ad=2.514 as=2.514 pd=17.92 ps=17.92 $ gm/id 12, 50 uA, pole 318 MHz
+XMR6 rep pbn vdd vdd sky130_fd_pr__pfet_01v8 w=72.455 l=1 nf=8 ad=10.506 as=13.132 pd=74.77 ps=93.47 $ load 50 uA, gm/id 12
 XCRC rx rz sky130_fd_pr__cap_mim_m3_1 w=38.525 l=38.525 $ miller, crossover 8 MHz at beta 1.00
-XRRZ rz rep vss sky130_fd_pr__res_high_po w=1 l=14.2 $ zero nulling, 1.2/gm5
+XRRZ rz rep vss sky130_fd_pr__res_high_po w=1 l=4.98 $ zero nulling, 1.2/gm5
 
 * dividers
-XRDT st1 tap vss sky130_fd_pr__res_high_po w=1 l=152.525 $ divider top 50 kohm
-XRDB tap vss vss sky130_fd_pr__res_high_po w=1 l=152.525 $ divider bottom 50 kohm
-XRRT rep rtap vss sky130_fd_pr__res_high_po w=1 l=152.525 $ divider top 50 kohm
-XRRB rtap vss vss sky130_fd_pr__res_high_po w=1 l=152.525 $ divider bottom 50 kohm
-XCRF rtap vss sky130_fd_pr__cap_mim_m3_1 w=31.625 l=31.625 $ replica tap noise filter
+XRDT st1 tap vss sky130_fd_pr__res_high_po w=1 l=60.31 $ divider top 20 kohm
+XRDB tap vss vss sky130_fd_pr__res_high_po w=1 l=60.31 $ divider bottom 20 kohm
+XRRT rep rtap vss sky130_fd_pr__res_high_po w=1 l=60.31 $ divider top 20 kohm
+XRRB rtap vss vss sky130_fd_pr__res_high_po w=1 l=60.31 $ divider bottom 20 kohm
+XCRF rtap vss sky130_fd_pr__cap_mim_m3_1 w=70.71 l=70.71 $ replica tap noise filter
 
 * biquad 1
-XMA1 ad rtap as1 as1 sky130_fd_pr__pfet_01v8 w=71.56 l=0.5 nf=8 ad=10.376 as=12.970 pd=73.88 ps=92.35 $ gm/id 14, 54 uA, g 0.65 mS
-XMA2 n1 tap as2 as2 sky130_fd_pr__pfet_01v8 w=71.56 l=0.5 nf=8 ad=10.376 as=12.970 pd=73.88 ps=92.35 $ gm/id 14, 54 uA, g 0.65 mS
-XRA as1 as2 vss sky130_fd_pr__res_high_po w=1 l=10.7 $ 3861 ohm, g r/2 = 1.25, gm 0.288 mS
-XMA3 as1 pbq vdd vdd sky130_fd_pr__pfet_01v8 w=78.38 l=1 nf=8 ad=11.365 as=14.206 pd=80.70 ps=100.87 $ tail gm/id 12, 54 uA
-XMA4 as2 pbq vdd vdd sky130_fd_pr__pfet_01v8 w=78.38 l=1 nf=8 ad=11.365 as=14.206 pd=80.70 ps=100.87 $ tail gm/id 12, 54 uA
-XMA5 ad ad vss vss sky130_fd_pr__nfet_01v8 w=18.535 l=1 nf=2 ad=2.688 as=5.375 pd=19.11 ps=38.23 $ mirror gm/id 12, 54 uA
-XMA6 n1 ad vss vss sky130_fd_pr__nfet_01v8 w=18.535 l=1 nf=2 ad=2.688 as=5.375 pd=19.11 ps=38.23 $ mirror gm/id 12, 54 uA
-XMD1 dd vcm ds1 vss sky130_fd_pr__nfet_01v8 w=101.08 l=1 nf=11 ad=15.989 as=15.989 pd=113.75 ps=113.75 $ gm/id 20, 39 uA, g 0.67 mS
-XMD2 n1 n1 ds2 vss sky130_fd_pr__nfet_01v8 w=101.08 l=1 nf=11 ad=15.989 as=15.989 pd=113.75 ps=113.75 $ gm/id 20, 39 uA, g 0.67 mS
-XRD ds1 ds2 vss sky130_fd_pr__res_high_po w=1 l=8.025 $ 2990 ohm, g r/2 = 1.0, gm 0.334 mS
-XMD3 ds1 ibq vss vss sky130_fd_pr__nfet_01v8 w=269.425 l=1 nf=27 ad=40.514 as=40.514 pd=287.52 ps=287.52 $ tail gm/id 22, 39 uA
-XMD4 ds2 ibq vss vss sky130_fd_pr__nfet_01v8 w=269.425 l=1 nf=27 ad=40.514 as=40.514 pd=287.52 ps=287.52 $ tail gm/id 22, 39 uA
-XMD5 dd dd vdd vdd sky130_fd_pr__pfet_01v8 w=56.68 l=1 nf=6 ad=8.219 as=10.958 pd=58.42 ps=77.89 $ mirror gm/id 12, 39 uA
-XMD6 n1 dd vdd vdd sky130_fd_pr__pfet_01v8 w=58.38 l=1 nf=6 ad=8.465 as=11.287 pd=60.12 ps=80.16 $ mirror gm/id 12, 39 uA, output skewed
-XMB1 bd vcm bs1 vss sky130_fd_pr__nfet_01v8 w=57.425 l=1 nf=6 ad=8.327 as=11.102 pd=59.17 ps=78.89 $ gm/id 20, 22 uA, g 0.38 mS
-XMB2 n1 b1 bs2 vss sky130_fd_pr__nfet_01v8 w=57.425 l=1 nf=6 ad=8.327 as=11.102 pd=59.17 ps=78.89 $ gm/id 20, 22 uA, g 0.38 mS
-XRB bs1 bs2 vss sky130_fd_pr__res_high_po w=1 l=15.01 $ 5263 ohm, g r/2 = 1.0, gm 0.190 mS
-XMB3 bs1 ibq vss vss sky130_fd_pr__nfet_01v8 w=153.07 l=1 nf=16 ad=22.195 as=24.970 pd=157.71 ps=177.42 $ tail gm/id 22, 22 uA
-XMB4 bs2 ibq vss vss sky130_fd_pr__nfet_01v8 w=153.07 l=1 nf=16 ad=22.195 as=24.970 pd=157.71 ps=177.42 $ tail gm/id 22, 22 uA
-XMB5 bd bd vdd vdd sky130_fd_pr__pfet_01v8 w=32.2 l=1 nf=4 ad=4.669 as=7.003 pd=33.36 ps=50.04 $ mirror gm/id 12, 22 uA
-XMB6 n1 bd vdd vdd sky130_fd_pr__pfet_01v8 w=33.17 l=1 nf=4 ad=4.810 as=7.214 pd=34.33 ps=51.49 $ mirror gm/id 12, 22 uA, output skewed
-XMC1 cd n1 cs1 vss sky130_fd_pr__nfet_01v8 w=114.85 l=1 nf=12 ad=16.653 as=19.429 pd=118.33 ps=138.05 $ gm/id 20, 44 uA, g 0.76 mS
-XMC2 b1 vcm cs2 vss sky130_fd_pr__nfet_01v8 w=114.85 l=1 nf=12 ad=16.653 as=19.429 pd=118.33 ps=138.05 $ gm/id 20, 44 uA, g 0.76 mS
-XRC cs1 cs2 vss sky130_fd_pr__res_high_po w=1 l=6.92 $ 2632 ohm, g r/2 = 1.0, gm 0.380 mS
-XMC3 cs1 ibq vss vss sky130_fd_pr__nfet_01v8 w=306.135 l=1 nf=31 ad=45.821 as=45.821 pd=325.29 ps=325.29 $ tail gm/id 22, 44 uA
-XMC4 cs2 ibq vss vss sky130_fd_pr__nfet_01v8 w=306.135 l=1 nf=31 ad=45.821 as=45.821 pd=325.29 ps=325.29 $ tail gm/id 22, 44 uA
-XMC5 cd cd vdd vdd sky130_fd_pr__pfet_01v8 w=64.405 l=1 nf=7 ad=10.673 as=10.673 pd=75.93 ps=75.93 $ mirror gm/id 12, 44 uA
-XMC6 b1 cd vdd vdd sky130_fd_pr__pfet_01v8 w=66.335 l=1 nf=7 ad=10.993 as=10.993 pd=78.13 ps=78.13 $ mirror gm/id 12, 44 uA, output skewed
-XC1 n1 vss sky130_fd_pr__cap_mim_m3_1 w=79.97 l=79.97 $ 13.82 pF with the gates and drains
-XC2 b1 vss sky130_fd_pr__cap_mim_m3_1 w=80.815 l=80.815 $ 13.82 pF with the gates and drains
+XMA1 ad rtap as1 as1 sky130_fd_pr__pfet_01v8 w=188.405 l=0.5 nf=19 ad=28.757 as=28.757 pd=204.12 ps=204.12 $ gm/id 16, 66 uA, g 0.90 mS
+XMA2 n1 tap as2 as2 sky130_fd_pr__pfet_01v8 w=188.405 l=0.5 nf=19 ad=28.757 as=28.757 pd=204.12 ps=204.12 $ gm/id 16, 66 uA, g 0.90 mS
+XRA as1 as2 vss sky130_fd_pr__res_high_po w=1 l=5.685 $ 2229 ohm, g r/2 = 1.0, gm 0.449 mS
+XMA3 as1 pbq vdd vdd sky130_fd_pr__pfet_01v8 w=376.39 l=1 nf=38 ad=54.577 as=57.449 pd=387.41 ps=407.80 $ split tail gm/id 16, 66 uA
+XMA4 as2 pbq vdd vdd sky130_fd_pr__pfet_01v8 w=376.39 l=1 nf=38 ad=54.577 as=57.449 pd=387.41 ps=407.80 $ split tail gm/id 16, 66 uA
+XMA5 ad ad am5 vss sky130_fd_pr__nfet_01v8 w=26.65 l=2 nf=3 ad=5.152 as=5.152 pd=36.69 ps=36.69 $ mirror gm/id 10, 66 uA
+XMA6 n1 ad am6 vss sky130_fd_pr__nfet_01v8 w=26.65 l=2 nf=3 ad=5.152 as=5.152 pd=36.69 ps=36.69 $ mirror gm/id 10, 66 uA
+XRA5 am5 vss vss sky130_fd_pr__res_high_po w=1 l=5.86 $ mirror degeneration, 150 mV
+XRA6 am6 vss vss sky130_fd_pr__res_high_po w=1 l=5.86 $ mirror degeneration, 150 mV
+XMD1 dd vcm ds1 vss sky130_fd_pr__nfet_01v8 w=108.66 l=1 nf=11 ad=17.188 as=17.188 pd=122.02 ps=122.02 $ gm/id 20, 42 uA, g 0.72 mS
+XMD2 n1 n1 ds2 vss sky130_fd_pr__nfet_01v8 w=108.66 l=1 nf=11 ad=17.188 as=17.188 pd=122.02 ps=122.02 $ gm/id 20, 42 uA, g 0.72 mS
+XRD1 ds1 dt vss sky130_fd_pr__res_high_po w=1 l=2.04 $ 1043 ohm, half of g r/2 = 0.75, gm 0.411 mS
+XRD2 ds2 dt vss sky130_fd_pr__res_high_po w=1 l=2.04 $ 1043 ohm, half of g r/2 = 0.75, gm 0.411 mS
+XMD3 dt ibq vss vss sky130_fd_pr__nfet_01v8 w=289.635 l=1 nf=29 ad=43.445 as=43.445 pd=308.32 ps=308.32 $ half of the shared tail gm/id 22, 42 uA
+XMD4 dt ibq vss vss sky130_fd_pr__nfet_01v8 w=289.635 l=1 nf=29 ad=43.445 as=43.445 pd=308.32 ps=308.32 $ half of the shared tail gm/id 22, 42 uA
+XMD5 dd dd vdd vdd sky130_fd_pr__pfet_01v8 w=60.935 l=1 nf=7 ad=10.098 as=10.098 pd=71.96 ps=71.96 $ mirror gm/id 12, 42 uA
+XMD6 n1 dd vdd vdd sky130_fd_pr__pfet_01v8 w=62.76 l=1 nf=7 ad=10.400 as=10.400 pd=74.05 ps=74.05 $ mirror gm/id 12, 42 uA, output skewed
+XMB1 bd vcm bs1 vss sky130_fd_pr__nfet_01v8 w=66.115 l=1 nf=7 ad=10.956 as=10.956 pd=77.88 ps=77.88 $ gm/id 20, 26 uA, g 0.44 mS
+XMB2 n1 b1 bs2 vss sky130_fd_pr__nfet_01v8 w=66.115 l=1 nf=7 ad=10.956 as=10.956 pd=77.88 ps=77.88 $ gm/id 20, 26 uA, g 0.44 mS
+XRB1 bs1 bt vss sky130_fd_pr__res_high_po w=1 l=4.1 $ 1714 ohm, half of g r/2 = 0.75, gm 0.250 mS
+XRB2 bs2 bt vss sky130_fd_pr__res_high_po w=1 l=4.1 $ 1714 ohm, half of g r/2 = 0.75, gm 0.250 mS
+XMB3 bt ibq vss vss sky130_fd_pr__nfet_01v8 w=176.23 l=1 nf=18 ad=25.553 as=28.393 pd=181.45 ps=201.61 $ half of the shared tail gm/id 22, 26 uA
+XMB4 bt ibq vss vss sky130_fd_pr__nfet_01v8 w=176.23 l=1 nf=18 ad=25.553 as=28.393 pd=181.45 ps=201.61 $ half of the shared tail gm/id 22, 26 uA
+XMB5 bd bd vdd vdd sky130_fd_pr__pfet_01v8 w=37.075 l=1 nf=4 ad=5.376 as=8.064 pd=38.23 ps=57.35 $ mirror gm/id 12, 26 uA
+XMB6 n1 bd vdd vdd sky130_fd_pr__pfet_01v8 w=38.185 l=1 nf=4 ad=5.537 as=8.305 pd=39.34 ps=59.02 $ mirror gm/id 12, 26 uA, output skewed
+XMC1 cd n1 cs1 vss sky130_fd_pr__nfet_01v8 w=132.23 l=1 nf=14 ad=19.173 as=21.912 pd=136.29 ps=155.76 $ gm/id 20, 51 uA, g 0.88 mS
+XMC2 b1 vcm cs2 vss sky130_fd_pr__nfet_01v8 w=132.23 l=1 nf=14 ad=19.173 as=21.912 pd=136.29 ps=155.76 $ gm/id 20, 51 uA, g 0.88 mS
+XRC1 cs1 ct vss sky130_fd_pr__res_high_po w=1 l=1.465 $ 857 ohm, half of g r/2 = 0.75, gm 0.500 mS
+XRC2 cs2 ct vss sky130_fd_pr__res_high_po w=1 l=1.465 $ 857 ohm, half of g r/2 = 0.75, gm 0.500 mS
+XMC3 ct ibq vss vss sky130_fd_pr__nfet_01v8 w=352.46 l=1 nf=36 ad=51.107 as=53.946 pd=362.90 ps=383.06 $ half of the shared tail gm/id 22, 51 uA
+XMC4 ct ibq vss vss sky130_fd_pr__nfet_01v8 w=352.46 l=1 nf=36 ad=51.107 as=53.946 pd=362.90 ps=383.06 $ half of the shared tail gm/id 22, 51 uA
+XMC5 cd cd vdd vdd sky130_fd_pr__pfet_01v8 w=74.15 l=1 nf=8 ad=10.752 as=13.440 pd=76.47 ps=95.59 $ mirror gm/id 12, 51 uA
+XMC6 b1 cd vdd vdd sky130_fd_pr__pfet_01v8 w=76.375 l=1 nf=8 ad=11.074 as=13.843 pd=78.69 ps=98.37 $ mirror gm/id 12, 51 uA, output skewed
+XC1 n1 vss sky130_fd_pr__cap_mim_m3_1 w=87.51 l=87.51 $ 16.43 pF with the gates and drains
+XC2 b1 vss sky130_fd_pr__cap_mim_m3_1 w=87.645 l=87.645 $ 16.43 pF with the gates and drains
 
 * biquad 2
-XME1 ed b1 es1 vss sky130_fd_pr__nfet_01v8 w=137.145 l=1 nf=14 ad=19.886 as=22.727 pd=141.20 ps=161.38 $ gm/id 20, 53 uA, g 0.91 mS
-XME2 n3 vcm es2 vss sky130_fd_pr__nfet_01v8 w=137.145 l=1 nf=14 ad=19.886 as=22.727 pd=141.20 ps=161.38 $ gm/id 20, 53 uA, g 0.91 mS
-XRE es1 es2 vss sky130_fd_pr__res_high_po w=1 l=5.605 $ 2204 ohm, g r/2 = 1.0, gm 0.454 mS
-XME3 es1 ibq vss vss sky130_fd_pr__nfet_01v8 w=365.56 l=1 nf=37 ad=54.439 as=54.439 pd=386.46 ps=386.46 $ tail gm/id 22, 53 uA
-XME4 es2 ibq vss vss sky130_fd_pr__nfet_01v8 w=365.56 l=1 nf=37 ad=54.439 as=54.439 pd=386.46 ps=386.46 $ tail gm/id 22, 53 uA
-XME5 ed ed vdd vdd sky130_fd_pr__pfet_01v8 w=76.905 l=1 nf=8 ad=11.151 as=13.939 pd=79.22 ps=99.03 $ mirror gm/id 12, 53 uA
-XME6 n3 ed vdd vdd sky130_fd_pr__pfet_01v8 w=79.21 l=1 nf=8 ad=11.485 as=14.357 pd=81.53 ps=101.91 $ mirror gm/id 12, 53 uA, output skewed
-XMH1 hd vcm hs1 vss sky130_fd_pr__nfet_01v8 w=114.85 l=1 nf=12 ad=16.653 as=19.429 pd=118.33 ps=138.05 $ gm/id 20, 44 uA, g 0.76 mS
-XMH2 n3 bq2 hs2 vss sky130_fd_pr__nfet_01v8 w=114.85 l=1 nf=12 ad=16.653 as=19.429 pd=118.33 ps=138.05 $ gm/id 20, 44 uA, g 0.76 mS
-XRH hs1 hs2 vss sky130_fd_pr__res_high_po w=1 l=6.92 $ 2632 ohm, g r/2 = 1.0, gm 0.380 mS
-XMH3 hs1 ibq vss vss sky130_fd_pr__nfet_01v8 w=306.135 l=1 nf=31 ad=45.821 as=45.821 pd=325.29 ps=325.29 $ tail gm/id 22, 44 uA
-XMH4 hs2 ibq vss vss sky130_fd_pr__nfet_01v8 w=306.135 l=1 nf=31 ad=45.821 as=45.821 pd=325.29 ps=325.29 $ tail gm/id 22, 44 uA
-XMH5 hd hd vdd vdd sky130_fd_pr__pfet_01v8 w=64.405 l=1 nf=7 ad=10.673 as=10.673 pd=75.93 ps=75.93 $ mirror gm/id 12, 44 uA
-XMH6 n3 hd vdd vdd sky130_fd_pr__pfet_01v8 w=66.335 l=1 nf=7 ad=10.993 as=10.993 pd=78.13 ps=78.13 $ mirror gm/id 12, 44 uA, output skewed
-XMF1 fd vcm fs1 vss sky130_fd_pr__nfet_01v8 w=229.7 l=1 nf=23 ad=34.755 as=34.755 pd=246.65 ps=246.65 $ gm/id 20, 89 uA, g 1.52 mS
-XMF2 n3 n3 fs2 vss sky130_fd_pr__nfet_01v8 w=229.7 l=1 nf=23 ad=34.755 as=34.755 pd=246.65 ps=246.65 $ gm/id 20, 89 uA, g 1.52 mS
-XRF fs1 fs2 vss sky130_fd_pr__res_high_po w=1 l=2.875 $ 1316 ohm, g r/2 = 1.0, gm 0.760 mS
-XMF3 fs1 ibq vss vss sky130_fd_pr__nfet_01v8 w=612.27 l=1 nf=62 ad=88.779 as=91.643 pd=630.25 ps=650.58 $ tail gm/id 22, 89 uA
-XMF4 fs2 ibq vss vss sky130_fd_pr__nfet_01v8 w=612.27 l=1 nf=62 ad=88.779 as=91.643 pd=630.25 ps=650.58 $ tail gm/id 22, 89 uA
-XMF5 fd fd vdd vdd sky130_fd_pr__pfet_01v8 w=128.81 l=1 nf=13 ad=20.114 as=20.114 pd=142.78 ps=142.78 $ mirror gm/id 12, 89 uA
-XMF6 n3 fd vdd vdd sky130_fd_pr__pfet_01v8 w=132.67 l=1 nf=13 ad=20.717 as=20.717 pd=146.94 ps=146.94 $ mirror gm/id 12, 89 uA, output skewed
-XMG1 gd n3 gs1 vss sky130_fd_pr__nfet_01v8 w=114.85 l=1 nf=12 ad=16.653 as=19.429 pd=118.33 ps=138.05 $ gm/id 20, 44 uA, g 0.76 mS
-XMG2 bq2 vcm gs2 vss sky130_fd_pr__nfet_01v8 w=114.85 l=1 nf=12 ad=16.653 as=19.429 pd=118.33 ps=138.05 $ gm/id 20, 44 uA, g 0.76 mS
-XRG gs1 gs2 vss sky130_fd_pr__res_high_po w=1 l=6.92 $ 2632 ohm, g r/2 = 1.0, gm 0.380 mS
-XMG3 gs1 ibq vss vss sky130_fd_pr__nfet_01v8 w=306.135 l=1 nf=31 ad=45.821 as=45.821 pd=325.29 ps=325.29 $ tail gm/id 22, 44 uA
-XMG4 gs2 ibq vss vss sky130_fd_pr__nfet_01v8 w=306.135 l=1 nf=31 ad=45.821 as=45.821 pd=325.29 ps=325.29 $ tail gm/id 22, 44 uA
-XMG5 gd gd vdd vdd sky130_fd_pr__pfet_01v8 w=64.405 l=1 nf=7 ad=10.673 as=10.673 pd=75.93 ps=75.93 $ mirror gm/id 12, 44 uA
-XMG6 bq2 gd vdd vdd sky130_fd_pr__pfet_01v8 w=66.335 l=1 nf=7 ad=10.993 as=10.993 pd=78.13 ps=78.13 $ mirror gm/id 12, 44 uA, output skewed
-XC3 n3 vss sky130_fd_pr__cap_mim_m3_1 w=28.635 l=28.635 $ 3.10 pF with the gates and drains
-XC4 bq2 vss sky130_fd_pr__cap_mim_m3_1 w=52.63 l=52.63 $ 6.33 pF with the gates and drains
+XME1 ed b1 es1 vss sky130_fd_pr__nfet_01v8 w=220.385 l=1 nf=23 ad=33.345 as=33.345 pd=236.93 ps=236.93 $ gm/id 20, 85 uA, g 1.46 mS
+XME2 n3 vcm es2 vss sky130_fd_pr__nfet_01v8 w=220.385 l=1 nf=23 ad=33.345 as=33.345 pd=236.93 ps=236.93 $ gm/id 20, 85 uA, g 1.46 mS
+XRE1 es1 et vss sky130_fd_pr__res_high_po w=1 l=0.415 $ 514 ohm, half of g r/2 = 0.75, gm 0.833 mS
+XRE2 es2 et vss sky130_fd_pr__res_high_po w=1 l=0.415 $ 514 ohm, half of g r/2 = 0.75, gm 0.833 mS
+XME3 et ibq vss vss sky130_fd_pr__nfet_01v8 w=587.435 l=1 nf=59 ad=86.622 as=86.622 pd=614.79 ps=614.79 $ half of the shared tail gm/id 22, 85 uA
+XME4 et ibq vss vss sky130_fd_pr__nfet_01v8 w=587.435 l=1 nf=59 ad=86.622 as=86.622 pd=614.79 ps=614.79 $ half of the shared tail gm/id 22, 85 uA
+XME5 ed ed vdd vdd sky130_fd_pr__pfet_01v8 w=123.585 l=1 nf=13 ad=19.298 as=19.298 pd=137.15 ps=137.15 $ mirror gm/id 12, 85 uA
+XME6 n3 ed vdd vdd sky130_fd_pr__pfet_01v8 w=127.29 l=1 nf=13 ad=19.877 as=19.877 pd=141.14 ps=141.14 $ mirror gm/id 12, 85 uA, output skewed
+XMH1 hd vcm hs1 vss sky130_fd_pr__nfet_01v8 w=198.345 l=1 nf=20 ad=28.760 as=31.636 pd=204.14 ps=224.56 $ gm/id 20, 77 uA, g 1.31 mS
+XMH2 n3 bq2 hs2 vss sky130_fd_pr__nfet_01v8 w=198.345 l=1 nf=20 ad=28.760 as=31.636 pd=204.14 ps=224.56 $ gm/id 20, 77 uA, g 1.31 mS
+XRH1 hs1 ht vss sky130_fd_pr__res_high_po w=1 l=0.59 $ 571 ohm, half of g r/2 = 0.75, gm 0.750 mS
+XRH2 hs2 ht vss sky130_fd_pr__res_high_po w=1 l=0.59 $ 571 ohm, half of g r/2 = 0.75, gm 0.750 mS
+XMH3 ht ibq vss vss sky130_fd_pr__nfet_01v8 w=528.69 l=1 nf=53 ad=78.106 as=78.106 pd=554.33 ps=554.33 $ half of the shared tail gm/id 22, 77 uA
+XMH4 ht ibq vss vss sky130_fd_pr__nfet_01v8 w=528.69 l=1 nf=53 ad=78.106 as=78.106 pd=554.33 ps=554.33 $ half of the shared tail gm/id 22, 77 uA
+XMH5 hd hd vdd vdd sky130_fd_pr__pfet_01v8 w=111.225 l=1 nf=12 ad=16.128 as=18.816 pd=114.70 ps=133.82 $ mirror gm/id 12, 77 uA
+XMH6 n3 hd vdd vdd sky130_fd_pr__pfet_01v8 w=114.56 l=1 nf=12 ad=16.611 as=19.380 pd=118.04 ps=137.71 $ mirror gm/id 12, 77 uA, output skewed
+XMF1 fd vcm fs1 vss sky130_fd_pr__nfet_01v8 w=119.005 l=1 nf=12 ad=17.256 as=20.132 pd=122.48 ps=142.90 $ gm/id 20, 46 uA, g 0.79 mS
+XMF2 n3 n3 fs2 vss sky130_fd_pr__nfet_01v8 w=119.005 l=1 nf=12 ad=17.256 as=20.132 pd=122.48 ps=142.90 $ gm/id 20, 46 uA, g 0.79 mS
+XRF1 fs1 ft vss sky130_fd_pr__res_high_po w=1 l=1.76 $ 952 ohm, half of g r/2 = 0.75, gm 0.450 mS
+XRF2 fs2 ft vss sky130_fd_pr__res_high_po w=1 l=1.76 $ 952 ohm, half of g r/2 = 0.75, gm 0.450 mS
+XMF3 ft ibq vss vss sky130_fd_pr__nfet_01v8 w=317.215 l=1 nf=32 ad=45.996 as=48.871 pd=326.50 ps=346.90 $ half of the shared tail gm/id 22, 46 uA
+XMF4 ft ibq vss vss sky130_fd_pr__nfet_01v8 w=317.215 l=1 nf=32 ad=45.996 as=48.871 pd=326.50 ps=346.90 $ half of the shared tail gm/id 22, 46 uA
+XMF5 fd fd vdd vdd sky130_fd_pr__pfet_01v8 w=66.735 l=1 nf=7 ad=11.059 as=11.059 pd=78.59 ps=78.59 $ mirror gm/id 12, 46 uA
+XMF6 n3 fd vdd vdd sky130_fd_pr__pfet_01v8 w=68.735 l=1 nf=7 ad=11.390 as=11.390 pd=80.87 ps=80.87 $ mirror gm/id 12, 46 uA, output skewed
+XMG1 gd n3 gs1 vss sky130_fd_pr__nfet_01v8 w=198.345 l=1 nf=20 ad=28.760 as=31.636 pd=204.14 ps=224.56 $ gm/id 20, 77 uA, g 1.31 mS
+XMG2 bq2 vcm gs2 vss sky130_fd_pr__nfet_01v8 w=198.345 l=1 nf=20 ad=28.760 as=31.636 pd=204.14 ps=224.56 $ gm/id 20, 77 uA, g 1.31 mS
+XRG1 gs1 gt vss sky130_fd_pr__res_high_po w=1 l=0.59 $ 571 ohm, half of g r/2 = 0.75, gm 0.750 mS
+XRG2 gs2 gt vss sky130_fd_pr__res_high_po w=1 l=0.59 $ 571 ohm, half of g r/2 = 0.75, gm 0.750 mS
+XMG3 gt ibq vss vss sky130_fd_pr__nfet_01v8 w=528.69 l=1 nf=53 ad=78.106 as=78.106 pd=554.33 ps=554.33 $ half of the shared tail gm/id 22, 77 uA
+XMG4 gt ibq vss vss sky130_fd_pr__nfet_01v8 w=528.69 l=1 nf=53 ad=78.106 as=78.106 pd=554.33 ps=554.33 $ half of the shared tail gm/id 22, 77 uA
+XMG5 gd gd vdd vdd sky130_fd_pr__pfet_01v8 w=111.225 l=1 nf=12 ad=16.128 as=18.816 pd=114.70 ps=133.82 $ mirror gm/id 12, 77 uA
+XMG6 bq2 gd vdd vdd sky130_fd_pr__pfet_01v8 w=114.56 l=1 nf=12 ad=16.611 as=19.380 pd=118.04 ps=137.71 $ mirror gm/id 12, 77 uA, output skewed
+XC3 n3 vss sky130_fd_pr__cap_mim_m3_1 w=14.275 l=14.275 $ 1.78 pF with the gates and drains
+XC4 bq2 vss sky130_fd_pr__cap_mim_m3_1 w=79.49 l=79.49 $ 13.71 pF with the gates and drains
 
 * bias
 XMBQ ibq ibq vss vss sky130_fd_pr__nfet_01v8 w=68.88 l=1 nf=7 ad=11.414 as=11.414 pd=81.04 ps=81.04 $ ibq diode, tail density
 XMBQN pbq ibq vss vss sky130_fd_pr__nfet_01v8 w=68.88 l=1 nf=7 ad=11.414 as=11.414 pd=81.04 ps=81.04 $ ibq copy to the pfet tail diode
-XMBQP pbq pbq vdd vdd sky130_fd_pr__pfet_01v8 w=14.49 l=1 nf=2 ad=2.101 as=4.202 pd=15.07 ps=30.14 $ pfet tail diode, gm/id 12
+XMBQP pbq pbq vdd vdd sky130_fd_pr__pfet_01v8 w=57.38 l=1 nf=6 ad=8.320 as=11.093 pd=59.12 ps=78.83 $ pfet tail diode, gm/id 16
 XMBN ibn ibn vss vss sky130_fd_pr__nfet_01v8 w=6.06 l=2 ad=1.757 as=1.757 pd=12.70 ps=12.70 $ ibn diode, gm/id 12
 XMBNN pbn ibn vss vss sky130_fd_pr__nfet_01v8 w=6.06 l=2 ad=1.757 as=1.757 pd=12.70 ps=12.70 $ ibn copy to the pfet load diode
 XMBNP pbn pbn vdd vdd sky130_fd_pr__pfet_01v8 w=14.49 l=1 nf=2 ad=2.101 as=4.202 pd=15.07 ps=30.14 $ pfet load diode, gm/id 12

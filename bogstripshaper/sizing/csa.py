@@ -7,8 +7,10 @@ from ..gmid import load
 GRID = 0.005
 UNIT = 5.0
 REPLICA = 50
-INPUT_CURRENT = 1.5e-3
-FOLD_CURRENT = 1.6e-3
+# above the planned 1.5 mA: the input and the degenerated folding source were still the
+# largest series contributors of the channel, and both fall as one over the root of the current
+INPUT_CURRENT = 2.0e-3
+FOLD_CURRENT = 2.1e-3
 CASCODE_CURRENT = 0.1e-3
 BIAS_CURRENT = 10e-6
 LEG_CURRENT = 5e-6
@@ -61,7 +63,7 @@ def rows():
     pfet = load("pfet", "tt")
 
     # input and its cascode, in units of the replica
-    # gm/id 15.1 rounds to 450 units, one replica step above 400, for lower 1/f noise
+    # gm/id 15.1 rounds to whole replica steps (600 units at 2 ma)
     point = pfet.at(L=0.25, gm_id=15.1)
     input_units = REPLICA * round(INPUT_CURRENT / point["id_w"] / UNIT / REPLICA)
     cascode = pfet.at(L=0.25, gm_id=11.5)

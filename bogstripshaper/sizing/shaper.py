@@ -8,14 +8,15 @@ from scipy import optimize, signal
 from bogstripshaper.gmid import load
 
 # chain
-# the output stage adds about 14 ns at tt and test_out another 5 ns, so bq2 peaks that much earlier at mid
-# code; the chain model peaks 3 ns early against the block simulation with the csa
+# bq2 peaks ahead of out by the output stage's delay (about 14 ns at tt) and the test path (about 5 ns), less
+# the 2 ns by which the block simulation with the csa peaks later than this chain model
 PEAK = 150e-9
 # the csa settles with one dominant pole of about 21 ns at 50 pF
 TAU_CSA = 21e-9
 ORDER = 5
 TAU_0 = 80e-9
 Q_START = 0.8
+# second pair damped by a small ota, so most of its capacitance sits on bq2
 Q_SECOND = 0.6
 DAMPING_SECOND = 0.6
 CF = 400e-15
@@ -24,9 +25,9 @@ C_S = 1e-12
 CSA_GAIN = 1 / CF
 TARGET_BQ2 = 15.5e-3 / 7
 SWING_LIMIT = 80e-3
-# bq2 gain simulated with the csa block over the ideal chain at tt; the csa loses about 10% to its finite
-# loop gain at 50 pF, so the input ota is set by this ratio
-GAIN_TRIM = 2.214 / 2.506 * 2.214 / 1.961 * 1.10
+# simulated over ideal gain, taken at tt with the csa block and the output stage; the csa reaches 2.3 mV/fC
+# at 50 pF and the output stage about 6.6, and the value centers the trimmed gain at out between the corners
+GAIN_TRIM = 1.09721
 CHARGE_MAX = 40
 
 # kit corner factors of res_high_po and cap_mim_m3_1 with temperature, from a 100-square resistor
@@ -36,9 +37,8 @@ VREP = {"tt": 0.871, "slow_cold": 0.567, "fast_hot": 1.172}
 
 # biquads
 GM_UNIT = 0.5e-3
-# second biquad runs at a higher impedance level scale for lower kT/C noise at bq2
+# second biquad at a higher gm and capacitance for less kT/C noise at bq2
 GM_SECOND = 1.5
-VCM_RATIO = 0.55
 # shared tails carry the pair's common current through the two halves of the degeneration resistor
 SHARED_TAIL = True
 # the input ota's nfet mirror is long and degenerated because its flicker noise dominated the shaper
@@ -51,9 +51,10 @@ GM_ID_PAIR = 20
 GM_ID_TAIL = 22
 GM_ID_PTAIL = 16
 GM_ID_LOAD = 12
-# pfet mirrors of the nfet otas; lower gm/id for less noise, limited by the pair's drain at slow_cold
-GM_ID_MIRROR = 10
+# pfet mirrors of the nfet otas; gm/id 10 left the pairs 50 mV in saturation at slow_cold and moved the gain
+GM_ID_MIRROR = 12
 GM_ID_INPUT = 16
+# g r/2 below 1 keeps the shared tails' drop small enough for the pairs at vcm = 0.55 vdd at slow_cold
 DEGENERATION = 0.75
 DEGENERATION_INPUT = 1.0
 IBQ = 10e-6
