@@ -12,8 +12,8 @@ from .spice import Context, SimulationError
 from .trim import search
 
 TARGET_NS = 170.0
-# test_out peaks later than out for the same charge; typical difference at tt, mid code
-TEST_PATH_NS = 4.6
+# test_out peaks later than out for the same charge: 1.86 ns at tt and code 6 (trim bench)
+TEST_PATH_NS = 1.9
 INL_CHARGES = (2, 5, 10, 20, 30, 40)
 
 
