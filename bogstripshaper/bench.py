@@ -15,6 +15,14 @@ TARGET_NS = 170.0
 # test_out peaks later than out for the same charge: 1.86 ns at tt and code 6 (trim bench)
 TEST_PATH_NS = 1.9
 INL_CHARGES = (2, 5, 10, 20, 30, 40)
+# differential inputs of the biquads' OTAs: input, damping and feedback, integrators
+OTA_INPUTS = (
+    ("xdut.xshaper.tap", "xdut.xshaper.rtap"),
+    ("xdut.xshaper.n1", "xdut.vcm"),
+    ("xdut.xshaper.b1", "xdut.vcm"),
+    ("xdut.xshaper.n3", "xdut.vcm"),
+    ("xdut.xshaper.bq2", "xdut.vcm"),
+)
 
 
 def figure(bench, name, value):
@@ -84,12 +92,30 @@ def run_gain(context):
     figure("gain", "baseline_mv", out["baseline"] * 1e3)
 
 
+def largest_swing(time, records, pairs, arrival, window=1e-6):
+    """Largest excursion of any pair's difference from its value just before the charge arrives."""
+    before = (time >= arrival - 100e-9) & (time < arrival)
+    during = (time >= arrival) & (time <= arrival + window)
+    if before.sum() < 2 or during.sum() < 2:
+        raise MeasureError("no samples around the 40 fC charge")
+    largest = 0.0
+    for plus, minus in pairs:
+        difference = records[plus] - records[minus]
+        rest = difference[before].mean()
+        largest = max(largest, float(abs(difference[during] - rest).max()))
+    return largest
+
+
 def run_inl(context):
+    probes = tuple(sorted({node for pair in OTA_INPUTS for node in pair}))
     with channel.Timeline(context, "inl", charges=[float(q) for q in INL_CHARGES]) as timeline:
         code, _, _ = trim_search(timeline)
-        found = timeline.external(code)
+        found = timeline.external(code, probes=probes)
     amplitudes = [item["amplitude"] for item in found]
     figure("inl", "inl_pct", inl_pct(INL_CHARGES, amplitudes))
+    last = found[-1]
+    figure("inl", "ota_input_40fc_mv", largest_swing(last["time"], last["probes"], OTA_INPUTS,
+                                                     channel.arrival(channel.charge_start(len(INL_CHARGES) - 1))) * 1e3)
     figure("inl", "gain_40fc_mv_fc", amplitudes[-1] * 1e3 / 40)
     figure("inl", "code", code)
 
@@ -104,7 +130,7 @@ def run_noise(context):
     with channel.Timeline(context, "noise", charges=[10.0], cdet=cdet) as timeline:
         code, _, _ = trim_search(timeline)
         out = timeline.external(code)[0]
-    lines = channel.bench(context, code, cdet, test_en=1)
+    lines = channel.bench(context, code, cdet, test_en=1, noise_input=True)
     body = "\n".join(lines + [
         ".options gminsteps=10",
         ".control",

@@ -60,9 +60,9 @@ def arrival(start):
     return start + CHARGE_WIDTH / 2
 
 
-def bench(context, trim, cdet="50p", events=(), code=CODE_10FC, inject=(), test_en=0, rst_n=1):
+def bench(context, trim, cdet="50p", events=(), code=CODE_10FC, inject=(), test_en=0, rst_n=1, noise_input=False):
     lines = [f".param trim={trim} cdet={cdet}", f".include {ROOT / 'benches' / 'fixture.inc'}", "cdet in 0 {cdet}"]
-    lines.append(charge(events) if events else "iq in 0 dc 0 ac 1")
+    lines.append(charge(events) if events else f"iq in 0 dc 0 ac {int(noise_input)}")
     for index, bit in enumerate(bits(code, 5)):
         lines += level(f"code{index}", f"code{index}", bit * context.vdd)
     lines += edges("inject", "inject", [change for pair in inject for change in ((pair[0], 1), (pair[1], 0))],
@@ -149,26 +149,30 @@ class Timeline:
         found["code"] = code
         return found
 
-    def external(self, code, with_shape=False):
-        """Every external charge of the run at one code, each at out, in a run of its own from a settled start."""
+    def external(self, code, with_shape=False, probes=()):
+        """Every external charge of the run at one code, each at out, in a run of its own from a settled start.
+
+        probes: inner nodes also recorded; their records come back under "probes" in the last result.
+        """
         slots = len(self.charges)
         stop = slots * SLOT
         events = [(charge_start(index), femtocoulomb) for index, femtocoulomb in enumerate(self.charges)]
         lines = bench(self.context, code, self.cdet, events=events, test_en=1)
+        vectors = " ".join(f"v({node})" for node in ("out",) + tuple(probes))
         body = "\n".join(lines + [
             ".options method=gear gminsteps=10",
             ".control",
             "set num_threads=1",
             "set wr_singlescale",
             "set wr_vecnames",
-            "save v(out)",
+            f"save {vectors}",
             f"tran {STEP} {stop:.9g} 0 {STEP}",
-            "wrdata wave.txt v(out)",
+            f"wrdata wave.txt {vectors}",
             ".endc",
         ])
         folder, _ = self.context.run(f"{self.name}_external", f"{self.name} external charge at {self.context.corner}",
                                      body, outputs=("wave.txt",))
-        _, data = read_table(folder / "wave.txt", 2, stop=stop)
+        _, data = read_table(folder / "wave.txt", 2 + len(probes), stop=stop)
         results = []
         for index, femtocoulomb in enumerate(self.charges):
             start = arrival(charge_start(index))
@@ -178,6 +182,8 @@ class Timeline:
                 found = pulse(data[:, 0], data[:, 1], start, 0.6e-6)
             found["charge_fc"] = femtocoulomb
             results.append(found)
+        results[-1]["probes"] = {node: data[:, 2 + index] for index, node in enumerate(probes)}
+        results[-1]["time"] = data[:, 0]
         return results
 
     def close(self):

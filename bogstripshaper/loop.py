@@ -53,6 +53,15 @@ def loop_gain(tv, tm):
     return 1 / (1 / (1 + tv) + 1 / (1 + tm)) - 1
 
 
+def loop_gain_from_probe(forward_voltage, return_current):
+    """Loop gain from the probe's two runs: the forward side's voltage with one volt injected, and the
+    current into the return side with one ampere injected. The voltage is 1/(1+tv) and one minus the
+    current is 1/(1+tm), so no ratio is formed that a gate's near-zero current could make infinite."""
+    forward_voltage = np.asarray(forward_voltage, dtype=complex)
+    return_current = np.asarray(return_current, dtype=complex)
+    return 1 / (forward_voltage + 1 - return_current) - 1
+
+
 def phase_margin(frequency, gain):
     """Phase margin in degrees at the first unity crossing of |T| going down, and that frequency.
 

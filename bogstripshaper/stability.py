@@ -7,7 +7,7 @@ import sys
 import numpy as np
 
 from . import channel
-from .loop import break_gate, loop_gain, phase_margin
+from .loop import break_gate, loop_gain_from_probe, phase_margin
 from .measure import MeasureError, read_table
 from .spice import ROOT, Context, SimulationError
 
@@ -70,15 +70,14 @@ def ac_runs(context, loop, subckt, device, instance, test_en, cdet):
         "set wr_singlescale",
         "set wr_vecnames",
         f"ac dec 20 {START} {STOP}",
-        # the probe holds the forward side one injected volt above the return side
-        f"let tv = (1-v({forward}))/v({forward})",
+        f"let forward = v({forward})",
         "alterparam loop_v=0",
         "alterparam loop_i=1",
         "reset",
         f"ac dec 20 {START} {STOP}",
-        f"let tm = i({probe})/(1-i({probe}))",
-        "let tv1 = ac1.tv",
-        "wrdata loop.txt real(tv1) imag(tv1) real(tm) imag(tm)",
+        f"let back = i({probe})",
+        "let forward1 = ac1.forward",
+        "wrdata loop.txt real(forward1) imag(forward1) real(back) imag(back)",
         ".endc",
     ])
     saved = context.netlist, context.channel
@@ -88,7 +87,7 @@ def ac_runs(context, loop, subckt, device, instance, test_en, cdet):
     finally:
         context.netlist, context.channel = saved
     _, data = read_table(folder / "loop.txt", 5, stop=STOP)
-    return data[:, 0], loop_gain(data[:, 1] + 1j * data[:, 2], data[:, 3] + 1j * data[:, 4])
+    return data[:, 0], loop_gain_from_probe(data[:, 1] + 1j * data[:, 2], data[:, 3] + 1j * data[:, 4])
 
 
 def main(argv=None):

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from bogstripshaper.loop import break_gate, loop_gain, phase_margin
+from bogstripshaper.loop import break_gate, loop_gain, loop_gain_from_probe, phase_margin
 from bogstripshaper.measure import MeasureError
 
 
@@ -60,3 +60,13 @@ def test_break_gate():
         break_gate(netlist, "amp", "xm9")
     with pytest.raises(MeasureError):
         break_gate(netlist, "other", "xm1")
+
+
+def test_probe_form_equals_ratio_form():
+    k, a, b = 166.7, 0.1, 0.1867
+    tv, tm = (k + a) / b, (k + b) / a
+    forward = 1 / (1 + tv)
+    current = tm / (1 + tm)
+    assert loop_gain_from_probe(forward, current).real == pytest.approx(k / (a + b), rel=1e-9)
+    # a gate that takes no current at all gives the voltage ratio alone
+    assert loop_gain_from_probe(forward, 1.0).real == pytest.approx(tv, rel=1e-9)
