@@ -21,7 +21,7 @@ OTA_INPUTS = (
     ("xdut.xshaper.n1", "xdut.vcm"),
     ("xdut.xshaper.b1", "xdut.vcm"),
     ("xdut.xshaper.n3", "xdut.vcm"),
-    ("xdut.xshaper.bq2", "xdut.vcm"),
+    ("xdut.bq2", "xdut.vcm"),
 )
 
 

@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from .measure import MeasureError, pulse, read_table
+from .spice import SimulationError, subcircuit
 
 MISSING = 100.0
 WINDOW = 600e-9
@@ -107,9 +108,12 @@ def worst_error(errors):
 
 def injection_capacitance(netlist_text, density_ff_um2, bias_um):
     """C_inj as the kit models it at this corner, from the drawn width and length."""
-    match = INJECTOR.search(netlist_text)
+    try:
+        match = INJECTOR.search(subcircuit(netlist_text, "injector"))
+    except SimulationError as error:
+        raise MeasureError(str(error)) from error
     if not match:
-        raise MeasureError("no XCINJ cap_mim_m3_1 in the netlist")
+        raise MeasureError("no XCINJ cap_mim_m3_1 in the injector")
     width, length = (float(value) for value in match.groups())
     return density_ff_um2 * (width + bias_um) * (length + bias_um)
 

@@ -17,6 +17,14 @@ class SimulationError(RuntimeError):
     pass
 
 
+def subcircuit(text, name):
+    """The text of one subcircuit, from its .subckt line to its .ends line."""
+    match = re.search(rf"^\.subckt\s+{name}\s.*?^\.ends\b[^\n]*\n?", text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if not match:
+        raise SimulationError(f"no subcircuit {name} in the netlist")
+    return match.group(0)
+
+
 class Context:
     """Where a bench runs, the models and cells it includes, and its corner."""
 

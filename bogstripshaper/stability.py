@@ -9,7 +9,7 @@ import numpy as np
 from . import channel
 from .loop import break_gate, loop_gain_from_probe, phase_margin
 from .measure import MeasureError, read_table
-from .spice import ROOT, Context, SimulationError
+from .spice import ROOT, Context, SimulationError, subcircuit
 
 # loop name, subcircuit, device whose gate is broken, instance in the channel, test_en
 LOOPS = (
@@ -25,13 +25,6 @@ OPEN_LOOPS = (
 )
 START = 10.0
 STOP = 10e9
-
-
-def subcircuit(text, name):
-    match = re.search(rf"^\.subckt\s+{name}\s.*?^\.ends\b[^\n]*\n?", text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
-    if not match:
-        raise MeasureError(f"no subcircuit {name} in the netlist")
-    return match.group(0)
 
 
 def probed(cells, top, subckt, device, instance):

@@ -66,7 +66,8 @@ def rows():
         {"device": "MFS1..MFS3", "type": "nfet_01v8", "w": 1.0, "l": 0.15, "m": 1, "reason": "leg switches"},
         {"device": "MCS1..MCS3", "type": "pfet_01v8", "w": 2.0, "l": 0.15, "m": 1, "reason": "leg switches"},
         {"device": "logic", "type": "nfet_01v8", "w": 0.42, "l": 0.15, "m": 1, "reason": "inverters and decode"},
-        {"device": "RT, RB", "type": "res_high_po", "w": 0.35, "l": 178.0, "m": 1, "reason": "178 kohm each, 5 ua divider"},
+        {"device": "RT", "type": "res_high_po", "w": 0.35, "l": 160.08, "m": 1, "reason": "160 kohm, vcm at 0.55 vdd for the biquads' nfet tails"},
+        {"device": "RB", "type": "res_high_po", "w": 0.35, "l": 195.86, "m": 1, "reason": "196 kohm, 5 ua divider"},
         {"device": "CVCM", "type": "cap_mim_m3_1", "w": 31.475, "l": 31.475, "m": 1, "reason": "2 pf on vcm"},
     ]
     return result
