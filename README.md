@@ -69,7 +69,34 @@ through that block's own transistor inverters.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no layout is drawn yet) with junction areas and estimated wire
+loads, in the CI run of commit RUNREF, at the corners tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -20 C, res
+and cap high) and fast_hot (ff, 1.98 V, 70 C, res and cap low). Rows marked open are on signoff/pending.
+
+| figure | limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| trim code chosen (of 0 to 15) | | 7 | 13 | 3 |
+| peaking time at out after trim, ns | 161.5 to 178.5 | 169.7 | 166.6 | 169.6 |
+| peaking time after trim, 8 mismatch seeds, ns | 161.5 to 178.5 | 166.2 to 169.8 | | |
+| gain at 10 fC after trim, mV/fC | 14 to 17 | 16.17 | 15.37 | 15.56 |
+| INL over 2 to 40 fC, % of the 40 fC peak | at most 2 | 0.14 | 3.91 (open) | 0.22 |
+| ENC at 50 pF, e rms | at most 1000 | 1155 (open) | 1029 (open) | 1336 (open) |
+| ENC at 100 pF (stretch), e rms | at most 1800 | 1911 | 1675 | 2221 |
+| baseline, 10 mismatch seeds, mV | 338 to 362 | 345 to 354 over all corners | | |
+| gain through the injector at code 6, % | -3 to 3 | -1.97 | -1.46 | -2.34 |
+| supply power, mW | at most 7 | 6.44 | | |
+| whole channel, worst event error, % | at most 5 | 2.41 | 5.53 (open) | 12.23 (open) |
+| start-up to within 12 mV, us | at most 1000 | 96.7 | 94.4 | 129.9 |
+| baseline shift at 60 kHz (stretch), mV | at most 5 | 0.006 | 0.003 | 0.004 |
+| pulse at twice the peaking time, % of peak | at most 22.5 (own) | 15.6 | 20.3 | 11.6 |
+| smallest V_DS - V_DSsat at 50 fC, mV | at least 50 (own) | 78 | 58 | 98 |
+| test_out minus out peaking time, ns | | 2.3 | 3.8 | 0.6 |
+| shift of a bare (2 pF) input, ns | | 16.2 | 14.7 | 17.2 |
+
+The gain moves by -4.9% from tt to slow_cold and -3.8% to fast_hot after the trim, inside the
+window of plus or minus 9.7% around 15.5 mV/fC that the gain reference allows. The trim chooses codes 3
+to 13 of 0 to 15 over the corners, with steps of 2.1 to 3.8% of the peaking time at the chosen code.
+The pulse is near-Gaussian: its half-height widths are 72 ns before the peak and 101 ns after it at tt.
 
 ## Use
 
