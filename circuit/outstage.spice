@@ -26,10 +26,9 @@ XM8 n1 enp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42
 XM6 out n1 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.25 nf=4 ad=2.4 as=2.4 pd=17.6 ps=17.6 $ 100 uA, gm near 1.3 mS
 XM7 out bias vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=10 ad=3 as=3 pd=22 ps=22 $ 10 fingers of the diode, 100 uA
 
-* miller compensation, opened at out when idle
-XM9 nc enp out vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, its junction sits on the bus
-XM10 nc enb out vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small, its junction sits on the bus
-XCc nc nz sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65 $ 0.5 pF, crossover near 9 MHz, 13 ns delay
+* miller compensation, opened at the n1 side when idle
+XCc out nc sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65 $ 0.5 pF, crossover near 9 MHz, 13 ns delay
+XM9 nc enp nz vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ near 1 kOhm at n1's level, every corner
 XRz nz n1 vss sky130_fd_pr__res_high_po w=0.35 l=3 $ 4 kOhm, balances the delay of 2 pF and of the bus
 
 * feedback divider, gain 7
@@ -45,4 +44,5 @@ XM12 nb enb vx vx sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=6 ad=6.96 as=6.96 pd=49
 Cw_out out vss 20f $ wire estimate
 Cw_n1 n1 vss 5f $ wire estimate
 Cw_fb fb vss 5f $ wire estimate
+Cw_nc nc vss 10f $ wire estimate with the bottom plate
 .ends outstage
