@@ -77,6 +77,15 @@ XSF4 fsrc4 vbpf fsrc3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 p
 XSF5 vgf vbpf fsrc4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XDF vgf vgf vrep vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 m=10 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ ten copies of mf at 7 na
 
+* overload discharge
+XT1 dm out tailt vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ narrow and long, 0.2 v offset against xt2
+XT2 vdd vrep tailt vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 600 times the w/l of xt1
+XTT tailt vbf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ detector tail
+XTD dm dm vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ mirror diode
+XTM vgx dm vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ pulls vgx up
+XTS vgx vbf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds vgx low at rest
+XMD out vgx in vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ off at rest, discharges cf above 80 fc
+
 * wire estimate
 Cw_in in vss 50f
 Cw_out out vss 20f

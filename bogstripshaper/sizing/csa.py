@@ -120,6 +120,14 @@ def rows():
         row("MF", "nfet_01v8", 0.42, 8.0, 1, "fixed feedback device, 5 mohm near threshold"),
         row("DF", "nfet_01v8", 0.42, 8.0, 10, "ten copies of mf at 7 na each"),
         row("SF1..SF5", "pfet_01v8", 0.42, 4.0, 1, "70 na from the filtered load gate, five in series"),
+        # mf saturates above about 100 mv and leaves cf charged for tens of us after an overload,
+        # beyond the top of the output's range at fast_hot, so a detector switches a discharge device
+        row("T1", "nfet_01v8", 0.42, 4.0, 1, "detector on out, 0.2 v offset against t2"),
+        row("T2", "nfet_01v8", 10.0, 0.15, 1, "detector on vrep, 600 times the w/l of t1"),
+        row("TT", "nfet_01v8", 0.42, 4.0, 1, "detector tail from the folding gate, about 1 ua"),
+        row("TD, TM", "pfet_01v8", 0.42, 1.0, 1, "mirror of t1 into the discharge gate"),
+        row("TS", "nfet_01v8", 0.42, 8.0, 1, "holds the discharge gate low at rest"),
+        row("MD", "nfet_01v8", 0.42, 1.0, 1, "off at rest, discharges cf above about 80 fc"),
         row("RP1..RPC6", "nfet_01v8", 0.42, 8.0, 1, "pmos gate-line filter resistors, gate on vdd"),
         # poly on both nmos gate lines: a mos chain reached 30 mohm a device at slow_cold on the
         # folding gate, and a chain slew-limited at its saturation current took over 800 us to start
