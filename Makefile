@@ -25,7 +25,7 @@ build/rtl/sequencer.vvp: rtl/sequencer.sv rtl/sequencer_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ -s sequencer_cosim rtl/sequencer_cosim.sv rtl/sequencer.sv
 
-sim: rtl
+sim: all
 	signoff sim signoff/channel.toml sim --corner tt
 
 trim: all

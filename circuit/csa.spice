@@ -12,6 +12,7 @@ XM5 load vbpf vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 m=10 ad=1.45 as=1.45 pd=10
 
 * feedback
 XCF in out sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99 $ 400 ff, 2.5 mv/fc
+XCO out vss sky130_fd_pr__cap_mim_m3_1 w=16.435 l=16.435 $ 0.55 pf load, margin at 2 pf input and fast_hot
 XMF out vgf in vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ fixed, 5 mohm near threshold
 
 * bias inputs

@@ -15,6 +15,8 @@ CASCODE_CURRENT = 0.1e-3
 BIAS_CURRENT = 10e-6
 LEG_CURRENT = 5e-6
 CF = 400e-15
+# extra load on out: the bare-input loop crosses too close to the folding pole at fast_hot
+OUTPUT_CAP = 0.55e-12
 MIM_DENSITY = 2e-15
 MIM_DW = 0.15
 
@@ -138,6 +140,8 @@ def rows():
     ]
     result += [
         {"device": "CF", "type": "cap_mim_m3_1", "w": mim_side(CF), "l": mim_side(CF), "m": 1, "reason": "400 ff, 2.5 mv/fc"},
+        {"device": "CO", "type": "cap_mim_m3_1", "w": mim_side(OUTPUT_CAP), "l": mim_side(OUTPUT_CAP), "m": 1,
+         "reason": "output load for phase margin with a bare 2 pf input at fast_hot (42 to 54 deg)"},
         {"device": "CN", "type": "cap_mim_m3_1", "w": mim_side(GATE_CAP), "l": mim_side(GATE_CAP), "m": 1,
          "reason": "10 pf folding-gate filter, 20 us with rn"},
         # 2 pf let m3's gate follow the output step and took 3.5 % off the charge gain
