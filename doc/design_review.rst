@@ -49,7 +49,8 @@ simulation in this project.
      - high
      - Cf 400 fF, input length 0.15 to 0.25 um, folding source at low gm/ID, headroom lines at both
        extreme corners.
-     - csa bench (smallest V_DS minus V_DSsat at 50 fC), inl bench, sim bench's 50 and 250 fC events
+     - headroom bench (smallest V_DS minus V_DSsat at 50 fC of either sign, row headroom_50fc), inl bench,
+       sim bench's 50 and 250 fC events
    * - R6
      - The folding source, stage 1's leakage and the gain cell took the ENC to 900 to 1030 e.
      - high
@@ -59,7 +60,7 @@ simulation in this project.
      - Biquad swings of 103 to 155 mV at 40 fC compress a pair degenerated to gm R = 1 by 15 to 21%.
      - medium
      - Output gain about 7, OTA inputs below 85 mV at 40 fC.
-     - inl bench
+     - inl bench (largest OTA input at 40 fC)
    * - R8
      - A unity follower and a TG mux cannot pass mid-range signals at slow_cold.
      - medium
