@@ -1,9 +1,9 @@
 """Device sizes of the bias block and the peaking-time trim."""
 
 from ..gmid import load
+from .grid import snap
 from .csa import mim_side, poly_length
 
-GRID = 0.005
 REFERENCE = 10e-6
 FINE_UNIT = 17.6e-6
 COARSE_DIVIDE = 4
@@ -23,9 +23,6 @@ GATE_FILTER_WIDTH = 0.35
 GATE_FILTER_CAP = 5e-12
 INJECTOR_LINE_CAP = 10e-12
 
-
-def snap(value):
-    return round(round(value / GRID) * GRID, 3)
 
 
 def rows():

@@ -3,8 +3,8 @@
 import math
 
 from ..gmid import load
+from .grid import snap
 
-GRID = 0.005
 UNIT = 5.0
 REPLICA = 50
 # above the planned 1.5 mA: the input and the degenerated folding source were still the
@@ -37,9 +37,6 @@ POLY_SHEET = 325.0
 POLY_HEAD = 345.8
 POLY_HEAD_DW = 0.1558
 
-
-def snap(value):
-    return round(round(value / GRID) * GRID, 3)
 
 
 def mim_side(capacitance):

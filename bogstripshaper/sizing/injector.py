@@ -1,8 +1,8 @@
 """Device sizes of the test injector."""
 
 from ..gmid import load
+from .grid import snap
 
-GRID = 0.005
 STRING_CURRENT = 50e-6
 LSB = 4.03e-3
 SEGMENTS = 32
@@ -11,9 +11,6 @@ HEAD_OHM = 58.7
 BODY_OHM_PER_UM = 56.7
 LENGTH_OFFSET = 0.247
 
-
-def snap(value):
-    return round(round(value / GRID) * GRID, 3)
 
 
 def rows():

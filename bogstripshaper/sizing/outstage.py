@@ -3,6 +3,7 @@
 import numpy as np
 
 from ..gmid import load
+from .grid import snap
 
 REFERENCE = 10e-6
 TAIL = 30e-6
@@ -18,9 +19,6 @@ HEAD_OHM = 716.0
 SWITCH_OHM_UM = 43e3
 SWITCH_WIDTH = 48.0
 
-
-def snap(value, grid=0.005):
-    return round(round(value / grid) * grid, 3)
 
 
 def gm_id(table, length, current, width):
