@@ -28,29 +28,8 @@ vrst_n rst_n_source 0 {vdd}
 rrst_n rst_n_source rst_n 1k
 
 * amplitude 6, pulses 4, period 2
-vamplitude_high amplitude_high 0 {vdd}
-vamplitude_low amplitude_low 0 0
-ramplitude4 amplitude_low amplitude4 1k
-ramplitude3 amplitude_low amplitude3 1k
-ramplitude2 amplitude_high amplitude2 1k
-ramplitude1 amplitude_high amplitude1 1k
-ramplitude0 amplitude_low amplitude0 1k
-rpulses7 amplitude_low pulses7 1k
-rpulses6 amplitude_low pulses6 1k
-rpulses5 amplitude_low pulses5 1k
-rpulses4 amplitude_low pulses4 1k
-rpulses3 amplitude_low pulses3 1k
-rpulses2 amplitude_high pulses2 1k
-rpulses1 amplitude_low pulses1 1k
-rpulses0 amplitude_low pulses0 1k
-rperiod7 amplitude_low period7 1k
-rperiod6 amplitude_low period6 1k
-rperiod5 amplitude_low period5 1k
-rperiod4 amplitude_low period4 1k
-rperiod3 amplitude_low period3 1k
-rperiod2 amplitude_low period2 1k
-rperiod1 amplitude_high period1 1k
-rperiod0 amplitude_low period0 1k
+.param seq_amplitude=6 seq_pulses=4 seq_period=2
+.include benches/sequencer_program.inc
 
 * injection capacitance as modelled at this corner, for the post-processing
 vcap_density cap_density 0 {sw_cap_mim_ca*1e15}

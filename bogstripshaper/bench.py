@@ -115,7 +115,7 @@ def run_inl(context):
     figure("inl", "inl_pct", inl_pct(INL_CHARGES, amplitudes))
     last = found[-1]
     figure("inl", "ota_input_40fc_mv", largest_swing(last["time"], last["probes"], OTA_INPUTS,
-                                                     channel.arrival(channel.charge_start(len(INL_CHARGES) - 1))) * 1e3)
+                                                     channel.arrival(channel.event_start(len(INL_CHARGES) - 1))) * 1e3)
     figure("inl", "gain_40fc_mv_fc", amplitudes[-1] * 1e3 / 40)
     figure("inl", "code", code)
 

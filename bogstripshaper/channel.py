@@ -76,11 +76,8 @@ def slot_start(index):
     return index * SLOT
 
 
-def test_rise(index):
-    return slot_start(index) + LEAD
-
-
-def charge_start(index):
+def event_start(index):
+    """When a slot's test pulse rises or its external charge starts."""
     return slot_start(index) + LEAD
 
 
@@ -97,7 +94,7 @@ class Timeline:
         self.trim = trim
         self.slot = 0
         self.slots = SEARCH_SLOTS
-        injections = [(test_rise(index), test_rise(index) + INJECT_WIDTH) for index in range(SEARCH_SLOTS)]
+        injections = [(event_start(index), event_start(index) + INJECT_WIDTH) for index in range(SEARCH_SLOTS)]
         lines = bench(context, trim, cdet, inject=injections, test_en=1)
         lines += [".options method=gear gminsteps=10", f".save {' '.join(f'v({node})' for node in self.NODES)}"]
         self.session = Session(context, name, f"{name} at {context.corner}", "\n".join(lines))
@@ -138,9 +135,9 @@ class Timeline:
         self.slot += 1
         data = self.record()
         time = data[:, 0]
-        found = pulse(time, data[:, 2], test_rise(index) + EDGE / 2, window=INJECT_WIDTH - 50e-9, drift=True)
+        found = pulse(time, data[:, 2], event_start(index) + EDGE / 2, window=INJECT_WIDTH - 50e-9, drift=True)
         plate = data[:, 3]
-        rise = test_rise(index)
+        rise = event_start(index)
         before = plate[(time > rise - 50e-9) & (time < rise)]
         after = plate[(time > rise + 300e-9) & (time < rise + INJECT_WIDTH - 20e-9)]
         if len(before) == 0 or len(after) == 0:
@@ -156,7 +153,7 @@ class Timeline:
         """
         slots = len(self.charges)
         stop = slots * SLOT
-        events = [(charge_start(index), femtocoulomb) for index, femtocoulomb in enumerate(self.charges)]
+        events = [(event_start(index), femtocoulomb) for index, femtocoulomb in enumerate(self.charges)]
         lines = bench(self.context, code, self.cdet, events=events, test_en=1)
         vectors = " ".join(f"v({node})" for node in ("out",) + tuple(probes))
         body = "\n".join(lines + [
@@ -175,7 +172,7 @@ class Timeline:
         _, data = read_table(folder / "wave.txt", 2 + len(probes), stop=stop)
         results = []
         for index, femtocoulomb in enumerate(self.charges):
-            start = arrival(charge_start(index))
+            start = arrival(event_start(index))
             if with_shape:
                 found = shape(data[:, 0], data[:, 1], start, SLOT - LEAD + 0.3e-6)
             else:

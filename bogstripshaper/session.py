@@ -1,13 +1,11 @@
 """An interactive ngspice session, so that a search can alter the circuit between stops of one transient."""
 
 import os
-import re
 import subprocess
 
-from .spice import ROOT, SimulationError
+from .spice import FAILURE, ROOT, SimulationError
 
 MARK = "@@ready@@"
-FAILURE = re.compile(r"^(error|.*\berror\b|.*fatal|.*singular matrix|.*timestep too small)", re.IGNORECASE | re.MULTILINE)
 
 
 class Session:

@@ -10,7 +10,8 @@ from .kit import CORNERS, header
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ("csa", "shaper", "outstage", "blh", "injector", "bias")
 IDLE_LOAD = ROOT / "build" / "bench" / "outstage_x63.spice"
-ERROR = re.compile(r"^(error|.*\berror:|.*fatal)", re.IGNORECASE | re.MULTILINE)
+CHANNEL = ROOT / "circuit" / "channel.spice"
+FAILURE = re.compile(r"^(error|.*\berror\b|.*fatal|.*singular matrix|.*timestep too small)", re.IGNORECASE | re.MULTILINE)
 
 
 class SimulationError(RuntimeError):
@@ -49,37 +50,38 @@ class Context:
             self.temp = CORNERS[self.corner]["temp"]
             self.seed = None
         self.directory.mkdir(parents=True, exist_ok=True)
-        self.channel = ROOT / "circuit" / "channel.spice"
         if not IDLE_LOAD.exists():
             raise SimulationError(f"{IDLE_LOAD} is missing; make builds it")
 
-    def deck(self, title, body):
+    def deck(self, title, body, netlist=None, channel=None):
+        """A deck of the channel; netlist and channel replace the cells and the top level for a probed run."""
         return "\n".join([
             title,
             f".include {self.header}",
-            f".include {self.netlist}",
-            f".include {self.channel}",
+            f".include {netlist or self.netlist}",
+            f".include {channel or CHANNEL}",
             f".include {IDLE_LOAD}",
             body.rstrip(),
             ".end",
             "",
         ])
 
-    def run(self, name, title, body, outputs=()):
+    def run(self, name, title, body, outputs=(), netlist=None, channel=None):
         """Runs one deck in its own folder; fails on an ngspice error or a missing output file."""
         folder = self.directory / name
         folder.mkdir(parents=True, exist_ok=True)
         for output in outputs:
             (folder / output).unlink(missing_ok=True)
-        (folder / "deck.sp").write_text(self.deck(title, body))
+        (folder / "deck.sp").write_text(self.deck(title, body, netlist, channel))
         environment = dict(os.environ, ROOT=str(ROOT))
         result = subprocess.run(
             ["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, env=environment
         )
         log = result.stdout + result.stderr
         (folder / "deck.log").write_text(log)
-        if result.returncode != 0 or ERROR.search(log):
-            line = (ERROR.search(log).group(0) if ERROR.search(log) else f"exit {result.returncode}")
+        failure = FAILURE.search(log)
+        if result.returncode != 0 or failure:
+            line = failure.group(0) if failure else f"exit {result.returncode}"
             raise SimulationError(f"ngspice failed in {folder}: {line}")
         for output in outputs:
             if not (folder / output).exists():

@@ -9,7 +9,7 @@ import numpy as np
 from . import channel
 from .loop import break_gate, loop_gain_from_probe, phase_margin
 from .measure import MeasureError, read_table
-from .spice import ROOT, Context, SimulationError, subcircuit
+from .spice import CHANNEL, Context, SimulationError, subcircuit
 
 # loop name, subcircuit, device whose gate is broken, instance in the channel, test_en
 LOOPS = (
@@ -46,7 +46,7 @@ def probed(cells, top, subckt, device, instance):
 
 
 def ac_runs(context, loop, subckt, device, instance, test_en, cdet):
-    cells, top = probed(context.netlist.read_text(), (ROOT / "circuit" / "channel.spice").read_text(),
+    cells, top = probed(context.netlist.read_text(), CHANNEL.read_text(),
                         subckt, device, instance)
     cells_path = context.directory / f"cells_{loop}.spice"
     top_path = context.directory / f"channel_{loop}.spice"
@@ -73,12 +73,8 @@ def ac_runs(context, loop, subckt, device, instance, test_en, cdet):
         "wrdata loop.txt real(forward1) imag(forward1) real(back) imag(back)",
         ".endc",
     ])
-    saved = context.netlist, context.channel
-    context.netlist, context.channel = cells_path, top_path
-    try:
-        folder, _ = context.run(f"loop_{loop}", f"loop gain of {loop} at {context.corner}", body, outputs=("loop.txt",))
-    finally:
-        context.netlist, context.channel = saved
+    folder, _ = context.run(f"loop_{loop}", f"loop gain of {loop} at {context.corner}", body, outputs=("loop.txt",),
+                            netlist=cells_path, channel=top_path)
     _, data = read_table(folder / "loop.txt", 5, stop=STOP)
     return data[:, 0], loop_gain_from_probe(data[:, 1] + 1j * data[:, 2], data[:, 3] + 1j * data[:, 4])
 
