@@ -128,5 +128,5 @@ Other tools: ngspice 45 with d_cosim, Icarus Verilog, Python 3 with numpy, scipy
 (installed by .ci/run from PyPI), and the SKY130 PDK under $PDK_ROOT.
 
 The whole of .ci/run (pytest, then every bench at three corners with the mismatch samples) took 12 to 14
-minutes of wall time and 93 to 104 CPU-minutes on this machine's 8 cores, in the CI runs of bfa9fb2 and
-0c02879.
+minutes of wall time and 93 to 104 CPU-minutes on this machine's 8 cores, in the CI runs of bfa9fb2, 0c02879 and
+2dbc9b2.
