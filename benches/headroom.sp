@@ -1,5 +1,5 @@
 * headroom of the csa and stage 1 at 50 fC of either sign
-.param trim=8 cdet=50p
+.param cdet=50p
 .include circuit/channel.spice
 .include build/bench/outstage_x63.spice
 .include benches/fixture.inc

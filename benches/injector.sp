@@ -1,5 +1,5 @@
 * gain through the injector at code 6, fired by the sequencer, against 10 fC of external charge
-.param trim=8 cdet=50p
+.param cdet=50p
 .include circuit/channel.spice
 .include build/bench/outstage_x63.spice
 .include benches/fixture.inc
@@ -36,12 +36,12 @@ vcap_bias cap_bias 0 {sw_cap_mim_dw*1e6}
 set num_threads=1
 setcs rundir = "$inputdir"
 setcs root = "$ROOT"
-save v(out) v(inject) v(xdut.xinjector.bot) i(vcharge) v(busy) v(cap_density) v(cap_bias)
+save v(out) v(inject) v(xdut.xinjector.bot) i(vcharge) v(busy) v(start) v(code0) v(code1) v(code2) v(code3) v(code4) v(program_amplitude) v(program_pulses) v(program_period) v(cap_density) v(cap_bias)
 cd $root
 tran 2n 6u 0 2n
 cd $rundir
 set wr_singlescale
 set wr_vecnames
-wrdata injector.txt v(out) v(inject) v(xdut.xinjector.bot) i(vcharge) v(busy) v(cap_density) v(cap_bias)
+wrdata injector.txt v(out) v(inject) v(xdut.xinjector.bot) i(vcharge) v(busy) v(start) v(code0) v(code1) v(code2) v(code3) v(code4) v(program_amplitude) v(program_pulses) v(program_period) v(cap_density) v(cap_bias)
 .endc
 .end

@@ -1,5 +1,5 @@
 * channel supply power at idle
-.param trim=8 cdet=50p
+.param cdet=50p
 .include circuit/channel.spice
 .include build/bench/outstage_x63.spice
 .include benches/fixture.inc

@@ -1,5 +1,5 @@
 * baseline shift under 20 fC pulses at 60 kHz
-.param trim=8 cdet=50p
+.param cdet=50p
 .include circuit/channel.spice
 .include build/bench/outstage_x63.spice
 .include benches/fixture.inc

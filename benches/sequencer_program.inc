@@ -42,3 +42,8 @@ vperiod1 period1_source 0 {vdd*(floor(seq_period/2)-2*floor(seq_period/4))}
 rperiod1 period1_source period1 1k
 vperiod0 period0_source 0 {vdd*(floor(seq_period/1)-2*floor(seq_period/2))}
 rperiod0 period0_source period0 1k
+
+* the programmed values as levels, for the post-processing
+vprogram_amplitude program_amplitude 0 {seq_amplitude}
+vprogram_pulses program_pulses 0 {seq_pulses}
+vprogram_period program_period 0 {seq_period}

@@ -1,5 +1,5 @@
 * start-up from a 10 us supply ramp, every node from zero, rst_n low for 20 us
-.param trim=8 cdet=50p
+.param cdet=50p
 .param supply_start=0 supply_ramp=10u
 .include circuit/channel.spice
 .include build/bench/outstage_x63.spice

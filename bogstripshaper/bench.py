@@ -123,6 +123,43 @@ def run_inl(context):
 CONTRIBUTOR = re.compile(r"^onoise_total[._](\S+)\s*=\s*(\S+)$", re.MULTILINE)
 MECHANISMS = ("1overf", ".id", ".rs", ".rd", ".rg", ".igs", ".igd", ".igb", ".rbdb", ".rbpb", ".rbpd", ".rbps",
               ".rbsb", "_thermal")
+DEVICE = re.compile(r"^[mr]\.xdut\.(x\w+)\.(x\w+)\.")
+# noise groups: the first rule that takes a device's block and name wins
+GROUPS = (
+    ("input", "xcsa", r"xm1"),
+    ("sink", "xcsa", r"xm2|xrs2"),
+    ("csa_load", "xcsa", r".*"),
+    ("stage1", "xshaper", r"xmpz\d+|xms\d+|xmr\d+|xrs|xrs\d+|xrsz|xrr\d+|xrrz|xrdt|xrdb|xrrt|xrrb"),
+    ("bias", "xshaper", r"xmbq\w*|xmbn\w*"),
+    ("biquads", "xshaper", r".*"),
+    ("output", "xoutput", r".*"),
+    ("holder", "xholder", r".*"),
+    ("bias", "xbias", r".*"),
+    ("injector", "xinjector", r".*"),
+)
+GROUP_NAMES = ("input", "sink", "csa_load", "stage1", "biquads", "output", "holder", "bias", "injector", "other")
+
+
+def noise_group(contributor):
+    """The block group of one ngspice noise contributor, such as m.xdut.xcsa.xm1.msky130_fd_pr__pfet_01v8."""
+    match = DEVICE.match(contributor.lower())
+    if match:
+        block, device = match.groups()
+        for group, owner, pattern in GROUPS:
+            if block == owner and re.fullmatch(pattern, device):
+                return group
+    return "other"
+
+
+def grouped_enc(contributors, enc):
+    """ENC of each group, in quadrature shares of the total: {group: electrons}."""
+    total = sum(value ** 2 for value in contributors.values())
+    if total <= 0:
+        raise MeasureError("the noise run listed no contributor")
+    squares = dict.fromkeys(GROUP_NAMES, 0.0)
+    for name, value in contributors.items():
+        squares[noise_group(name)] += value ** 2
+    return {group: enc * math.sqrt(square / total) for group, square in squares.items()}
 
 
 def run_noise(context):
@@ -130,7 +167,7 @@ def run_noise(context):
     with channel.Timeline(context, "noise", charges=[10.0], cdet=cdet) as timeline:
         code, _, _ = trim_search(timeline)
         out = timeline.external(code)[0]
-    lines = channel.bench(context, code, cdet, test_en=1, noise_input=True)
+    lines = channel.bench(context, code, cdet, test_en=0, noise_input=True)
     body = "\n".join(lines + [
         ".options gminsteps=10",
         ".control",
@@ -152,6 +189,8 @@ def run_noise(context):
     figure("noise", "code", code)
     contributors = {name: float(value) for name, value in CONTRIBUTOR.findall(log)
                     if not name.endswith(MECHANISMS)}
+    for group, electrons in grouped_enc(contributors, enc).items():
+        figure("noise", f"enc_{group}_e", electrons)
     total = sum(value ** 2 for value in contributors.values())
     for name, value in sorted(contributors.items(), key=lambda item: -item[1])[:8]:
         note(f"contributor {name}: {enc * value / math.sqrt(total):.0f} e")

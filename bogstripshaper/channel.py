@@ -147,14 +147,14 @@ class Timeline:
         return found
 
     def external(self, code, with_shape=False, probes=()):
-        """Every external charge of the run at one code, each at out, in a run of its own from a settled start.
+        """Every external charge of the run at one code, each at out, in normal mode (test_en low) from a settled start.
 
         probes: inner nodes also recorded; their records come back under "probes" in the last result.
         """
         slots = len(self.charges)
         stop = slots * SLOT
         events = [(event_start(index), femtocoulomb) for index, femtocoulomb in enumerate(self.charges)]
-        lines = bench(self.context, code, self.cdet, events=events, test_en=1)
+        lines = bench(self.context, code, self.cdet, events=events, test_en=0)
         vectors = " ".join(f"v({node})" for node in ("out",) + tuple(probes))
         body = "\n".join(lines + [
             ".options method=gear gminsteps=10",

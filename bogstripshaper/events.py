@@ -1,7 +1,6 @@
 """Event error of the whole-channel run: every expected pulse at out against the run's own 10 fC gain."""
 
 import argparse
-import os
 import re
 import sys
 from pathlib import Path
@@ -14,9 +13,10 @@ from .spice import SimulationError, subcircuit
 MISSING = 100.0
 WINDOW = 600e-9
 QUIET_THRESHOLD = 0.010
+CLOCK = 100e-9
+LEAD_CYCLES = 16
 OVERLOAD_FC = 100.0
 REFERENCE_FC = 10.0
-TEST_PULSES = 4
 # a 2 fC pulse of 2 ns carries 1.3 uA
 CURRENT_THRESHOLD = 0.05e-6
 EXTERNAL_EVENTS = 4
@@ -72,7 +72,7 @@ def event_errors(time, out, expected, reference, quiet=()):
     """Peak error of each event in % of the reference event's gain times its charge.
 
     expected: list of (name, arrival, charge in fC); reference names the event that sets the gain.
-    quiet: (start, stop) windows where no pulse was fired; a rise of more than 10 mV there counts 100.
+    quiet: (start, stop) windows where no pulse was fired; a move of more than 10 mV either way there counts 100.
     """
     found = {}
     for name, arrival, _ in expected:
@@ -95,7 +95,7 @@ def event_errors(time, out, expected, reference, quiet=()):
         if window.sum() < 2:
             raise MeasureError(f"no samples in the quiet window {start:.4g}..{stop:.4g} s")
         level = np.median(out[window])
-        if np.max(out[window]) - level > QUIET_THRESHOLD:
+        if np.max(np.abs(out[window] - level)) > QUIET_THRESHOLD:
             errors[f"pulse in {start * 1e6:.1f}..{stop * 1e6:.1f} us"] = MISSING
     return errors, gain
 
@@ -118,10 +118,46 @@ def injection_capacitance(netlist_text, density_ff_um2, bias_um):
     return density_ff_um2 * (width + bias_um) * (length + bias_um)
 
 
-def plan(time, current, inject, plate, busy, cinj_ff, vdd):
+def decoded(time, bits, when, vdd):
+    """The code on the bit records (least significant first) at one time."""
+    return sum(int(np.interp(when, time, bit) > vdd / 2) << index for index, bit in enumerate(bits))
+
+
+def sequence_errors(record, vdd):
+    """Test pulses against the sequencer's programmed amplitude, count and period, each slip counted 100."""
+    time = record["time"]
+    amplitude, pulses, period = (int(round(float(record[name][0]))) for name in ("amplitude", "pulses", "period"))
+    period = max(period, 2)
+    rises = rising_edges(time, record["inject"], vdd / 2)
+    falls = falling_edges(time, record["inject"], vdd / 2)
+    starts = rising_edges(time, record["start"], vdd / 2)
+    errors = {}
+    if len(rises) != pulses:
+        errors[f"{len(rises)} test pulses, {pulses} programmed"] = MISSING
+    if not starts:
+        raise MeasureError("start never rose")
+    if rises:
+        lead = (rises[0] - starts[0]) / CLOCK
+        if not LEAD_CYCLES - 0.5 <= lead <= LEAD_CYCLES + 1.5:
+            errors[f"first test pulse {lead:.1f} cycles after start"] = MISSING
+    for rise in rises:
+        code = decoded(time, record["code"], rise + 0.5 * CLOCK, vdd)
+        if code != amplitude:
+            errors[f"test pulse at {rise * 1e6:.2f} us with code {code}, {amplitude} programmed"] = MISSING
+        width = [fall - rise for fall in falls if fall > rise]
+        if not width or abs(width[0] / CLOCK - 8 * period) > 1:
+            errors[f"test pulse at {rise * 1e6:.2f} us not {8 * period} cycles wide"] = MISSING
+    for first, second in zip(rises, rises[1:]):
+        if abs((second - first) / CLOCK - 16 * period) > 1:
+            errors[f"test pulses {(second - first) * 1e6:.2f} us apart, period {period} programmed"] = MISSING
+    return errors
+
+
+def plan(record, cinj_ff, vdd):
     """Expected events and quiet windows of the run, read from its own stimulus and logic outputs."""
+    time = record["time"]
     expected = []
-    external = charges(time, current)
+    external = charges(time, record["current"])
     overloads = [start for start, charge in external if charge > OVERLOAD_FC]
     reference = None
     for start, charge in external:
@@ -131,42 +167,44 @@ def plan(time, current, inject, plate, busy, cinj_ff, vdd):
         expected.append((name, start, charge))
         if reference is None and abs(charge - REFERENCE_FC) < 0.5:
             reference = name
-    for edge in rising_edges(time, inject, vdd / 2):
-        step = step_at(time, plate, edge)
+    for edge in rising_edges(time, record["inject"], vdd / 2):
+        step = step_at(time, record["plate"], edge)
         expected.append((f"test pulse at {edge * 1e6:.2f} us", edge, cinj_ff * step))
     if reference is None:
         raise MeasureError("the run has no 10 fC external event")
     quiet = []
-    busy_end = falling_edges(time, busy, vdd / 2)
+    busy_end = falling_edges(time, record["busy"], vdd / 2)
     if not busy_end:
         raise MeasureError("busy never fell")
     later = [start for start, _ in external if start > busy_end[-1]]
     if not later:
         raise MeasureError("no external event after busy fell")
-    quiet.append((busy_end[-1] + 1e-6, min(later) - 50e-9))
+    # from the fall of busy, so that the end of test mode itself is judged
+    quiet.append((busy_end[-1], min(later) - 50e-9))
     first = min(start for start, _ in external)
     quiet.append((0.3e-6, first - 50e-9))
     return expected, reference, quiet, overloads
 
 
-def load(folder, name):
-    _, data = read_table(folder / name, 8)
-    time, out, inject, plate, current, busy, density, bias = data.T
-    netlist = (folder / "cells.spice").read_text()
-    cinj = injection_capacitance(netlist, float(density[0]), float(bias[0]))
-    return time, out, inject, plate, current, busy, cinj
+COLUMNS = ("out", "inject", "plate", "current", "busy", "start", "code0", "code1", "code2", "code3", "code4",
+           "amplitude", "pulses", "period", "density", "bias")
 
 
-def run_sim(folder, vdd):
-    time, out, inject, plate, current, busy, cinj = load(folder, "sim.txt")
-    expected, reference, quiet, _ = plan(time, current, inject, plate, busy, cinj, vdd)
-    errors, gain = event_errors(time, out, expected, reference, quiet)
-    tests = sum(name.startswith("test pulse") for name, _, _ in expected)
-    for missing in range(tests, TEST_PULSES):
-        errors[f"test pulse {missing + 1} never fired"] = MISSING
-    if tests > TEST_PULSES:
-        errors[f"{tests - TEST_PULSES} test pulses more than programmed"] = MISSING
-    externals = len(expected) - tests
+def load(folder, name, netlist):
+    _, data = read_table(folder / name, 1 + len(COLUMNS))
+    record = {"time": data[:, 0]}
+    record.update({column: data[:, 1 + index] for index, column in enumerate(COLUMNS)})
+    record["code"] = [record[f"code{index}"] for index in range(5)]
+    cinj = injection_capacitance(Path(netlist).read_text(), float(record["density"][0]), float(record["bias"][0]))
+    return record, cinj
+
+
+def run_sim(folder, vdd, netlist):
+    record, cinj = load(folder, "sim.txt", netlist)
+    expected, reference, quiet, _ = plan(record, cinj, vdd)
+    errors, gain = event_errors(record["time"], record["out"], expected, reference, quiet)
+    errors.update(sequence_errors(record, vdd))
+    externals = sum(name.startswith("external") for name, _, _ in expected)
     if externals != EXTERNAL_EVENTS:
         raise MeasureError(f"the stimulus holds {externals} external events, the deck fires {EXTERNAL_EVENTS}")
     for name, value in errors.items():
@@ -175,34 +213,39 @@ def run_sim(folder, vdd):
     print(f"gain_mv_fc = {gain * 1e3:.4g}")
 
 
-def run_injector(folder, vdd):
+def run_injector(folder, vdd, netlist):
     """Gain through the injector at one test pulse against one 10 fC external charge, in %."""
-    time, out, inject, plate, current, _, cinj = load(folder, "injector.txt")
-    external = charges(time, current)
+    record, cinj = load(folder, "injector.txt", netlist)
+    time = record["time"]
+    external = charges(time, record["current"])
     if len(external) != 1:
         raise MeasureError(f"{len(external)} external charges, the deck fires one")
-    edges = rising_edges(time, inject, vdd / 2)
-    if len(edges) != 1:
-        raise MeasureError(f"{len(edges)} test pulses, the sequencer was programmed for one")
+    slips = sequence_errors(record, vdd)
+    if slips:
+        raise MeasureError("the sequencer did not fire as programmed: " + "; ".join(slips))
+    edge = rising_edges(time, record["inject"], vdd / 2)[0]
     start, charge = external[0]
-    step = step_at(time, plate, edges[0])
-    expected = [("external", start, charge), ("test pulse", edges[0], cinj * step)]
-    errors, gain = event_errors(time, out, expected, "external")
+    step = step_at(time, record["plate"], edge)
+    expected = [("external", start, charge), ("test pulse", edge, cinj * step)]
+    errors, gain = event_errors(time, record["out"], expected, "external")
     print(f"# step {step * 1e3:.3f} mV on {cinj:.1f} fF, {cinj * step:.3f} fC")
     print(f"gain_error_pct = {errors['test pulse']:.4g}")
     print(f"external_gain_mv_fc = {gain * 1e3:.4g}")
     print(f"test_charge_fc = {cinj * step:.4g}")
 
 
+POSTS = {"sim": run_sim, "injector": run_injector}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="event errors of the whole-channel runs")
     parser.add_argument("bench", choices=("sim", "injector"))
-    parser.add_argument("--folder", default=None)
+    parser.add_argument("folder", type=Path)
+    parser.add_argument("netlist", type=Path, help="the cells that the run simulated")
+    parser.add_argument("--vdd", type=float, default=1.8)
     args = parser.parse_args(argv)
-    folder = Path(args.folder) if args.folder else Path(os.environ.get("SIGNOFF_DIR", "."))
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     try:
-        (run_sim if args.bench == "sim" else run_injector)(folder, vdd)
+        POSTS[args.bench](args.folder, args.vdd, args.netlist)
     except (MeasureError, OSError) as error:
         print(f"{args.bench} post failed: {error}", file=sys.stderr)
         return 1

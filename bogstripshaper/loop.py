@@ -66,6 +66,10 @@ def phase_margin(frequency, gain):
     """Phase margin in degrees at the first unity crossing of |T| going down, and that frequency.
 
     A loop whose gain never reaches unity has no crossing and raises, because a margin cannot be read.
+    On this convention a negative-feedback loop lies between -180 and 0 degrees at its crossing, so a
+    phase above 0 there (a loop of the wrong sign, or one with no margin) raises as well. The sign is
+    judged at the crossing, because where a slower loop shares the break point (the holder around the
+    output stage) it dominates the lowest frequencies.
     """
     frequency = np.asarray(frequency, dtype=float)
     gain = np.asarray(gain, dtype=complex)
@@ -81,8 +85,10 @@ def phase_margin(frequency, gain):
     y0, y1 = math.log(magnitude[index - 1]), math.log(magnitude[index])
     share = y0 / (y0 - y1)
     crossing = math.exp(x0 + share * (x1 - x0))
-    phase = np.unwrap(np.angle(gain[:index + 1]))
-    angle = phase[-2] + share * (phase[-1] - phase[-2])
-    # a negative-feedback loop starts near 0 degrees on this sign convention
-    margin = 180.0 + math.degrees(angle - 2 * math.pi * round(phase[0] / (2 * math.pi)))
-    return margin, crossing
+    phase = np.unwrap(np.angle(gain[index - 1:index + 1]))
+    angle = math.degrees(phase[0] + share * (phase[1] - phase[0]))
+    wrapped = (angle + 180.0) % 360.0 - 180.0
+    if wrapped > 0:
+        raise MeasureError(f"the loop gain is at {wrapped:+.0f} degrees where it crosses unity, so its feedback "
+                           "has the wrong sign or no margin")
+    return 180.0 + wrapped, crossing

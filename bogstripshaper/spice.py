@@ -75,7 +75,7 @@ class Context:
         (folder / "deck.sp").write_text(self.deck(title, body, netlist, channel))
         environment = dict(os.environ, ROOT=str(ROOT))
         result = subprocess.run(
-            ["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, env=environment
+            ["ngspice", "-b", str(folder / "deck.sp")], cwd=folder, capture_output=True, text=True, env=environment
         )
         log = result.stdout + result.stderr
         (folder / "deck.log").write_text(log)

@@ -10,14 +10,17 @@ from . import channel
 from .loop import break_gate, loop_gain_from_probe, phase_margin
 from .measure import MeasureError, read_table
 from .spice import CHANNEL, Context, SimulationError, subcircuit
+from .trimmed import search_code
 
 # loop name, subcircuit, device whose gate is broken, instance in the channel, test_en
 LOOPS = (
     ("csa", "csa", "XM1", "xcsa", 0),
     ("stage1", "shaper", "XMS1", "xshaper", 0),
+    ("replica", "shaper", "XMR1", "xshaper", 0),
     ("output", "outstage", "XM2", "xoutput", 0),
     ("driver", "outstage", "XM2", "xdriver", 1),
     ("holder", "blh", "XPa1", "xholder", 0),
+    ("reference", "blh", "XNv2", "xholder", 0),
 )
 # the idle driver's loop is open at its divider, so its gain must stay below unity everywhere
 OPEN_LOOPS = (
@@ -45,14 +48,14 @@ def probed(cells, top, subckt, device, instance):
     raise MeasureError(f"no instance {instance} in the channel")
 
 
-def ac_runs(context, loop, subckt, device, instance, test_en, cdet):
+def ac_runs(context, loop, subckt, device, instance, test_en, cdet, code):
     cells, top = probed(context.netlist.read_text(), CHANNEL.read_text(),
                         subckt, device, instance)
     cells_path = context.directory / f"cells_{loop}.spice"
     top_path = context.directory / f"channel_{loop}.spice"
     cells_path.write_text(cells)
     top_path.write_text(top)
-    lines = channel.bench(context, channel.MID_CODE, cdet, test_en=test_en)
+    lines = channel.bench(context, code, cdet, test_en=test_en)
     forward = f"xdut.{instance}.loop_gate"
     probe = f"v.xdut.{instance}.vloop"
     body = "\n".join(lines + [
@@ -85,14 +88,16 @@ def main(argv=None):
     cdet = os.environ.get("SIGNOFF_CDET", "50p")
     margins = {}
     try:
+        code = search_code(context, cdet)
+        print(f"code = {code}")
         for loop, subckt, device, instance, test_en in LOOPS:
-            frequency, gain = ac_runs(context, loop, subckt, device, instance, test_en, cdet)
+            frequency, gain = ac_runs(context, loop, subckt, device, instance, test_en, cdet, code)
             margin, crossing = phase_margin(frequency, gain)
             margins[loop] = margin
             print(f"# {loop}: {margin:.1f} deg at {crossing / 1e6:.3g} MHz, loop gain {abs(gain[0]):.3g} at {frequency[0]:.3g} Hz")
             print(f"pm_{loop}_deg = {margin:.4g}")
         for loop, subckt, device, instance, test_en in OPEN_LOOPS:
-            frequency, gain = ac_runs(context, loop, subckt, device, instance, test_en, cdet)
+            frequency, gain = ac_runs(context, loop, subckt, device, instance, test_en, cdet, code)
             peak = float(np.max(np.abs(gain)))
             print(f"{loop}_max_gain_db = {20 * np.log10(peak):.4g}")
             if peak >= 1:

@@ -11,6 +11,9 @@ from .measure import MeasureError, read_table
 
 BAND = 0.012
 FINAL_WINDOW = 50e-6
+# a channel that settles anywhere but on the baseline has not started up
+BASELINE_LOW = 0.338
+BASELINE_HIGH = 0.362
 
 
 def settle_time(time, out, band=BAND, final_window=FINAL_WINDOW):
@@ -22,10 +25,20 @@ def settle_time(time, out, band=BAND, final_window=FINAL_WINDOW):
     before = (time >= time[-1] - 2 * final_window) & ~tail
     if abs(float(np.mean(out[before])) - final) > band / 4:
         raise MeasureError("out still moves over the last two windows, so it has not settled")
+    if not BASELINE_LOW <= final <= BASELINE_HIGH:
+        raise MeasureError(f"out settles at {final * 1e3:.1f} mV, outside the baseline's {BASELINE_LOW * 1e3:.0f} to "
+                           f"{BASELINE_HIGH * 1e3:.0f} mV")
     outside = np.nonzero(np.abs(out - final) > band)[0]
     if len(outside) == 0:
         return float(time[0]), final
     return float(time[outside[-1] + 1]), final
+
+
+def report(folder):
+    _, data = read_table(Path(folder) / "startup.txt", 3)
+    settle, final = settle_time(data[:, 0], data[:, 1])
+    print(f"settle_us = {settle * 1e6:.4g}")
+    print(f"final_mv = {final * 1e3:.4g}")
 
 
 def main(argv=None):
@@ -33,13 +46,10 @@ def main(argv=None):
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     args = parser.parse_args(argv)
     try:
-        _, data = read_table(Path(args.folder) / "startup.txt", 3)
-        settle, final = settle_time(data[:, 0], data[:, 1])
+        report(args.folder)
     except (MeasureError, OSError) as error:
         print(f"startup post failed: {error}", file=sys.stderr)
         return 1
-    print(f"settle_us = {settle * 1e6:.4g}")
-    print(f"final_mv = {final * 1e3:.4g}")
     return 0
 
 

@@ -70,3 +70,27 @@ def test_probe_form_equals_ratio_form():
     assert loop_gain_from_probe(forward, current).real == pytest.approx(k / (a + b), rel=1e-9)
     # a gate that takes no current at all gives the voltage ratio alone
     assert loop_gain_from_probe(forward, 1.0).real == pytest.approx(tv, rel=1e-9)
+
+
+def test_wrong_sign_loop_fails():
+    frequency = np.logspace(0, 9, 2001)
+    right = two_pole(frequency, 1e4, 1e2, 1e6)
+    assert phase_margin(frequency, right)[0] == pytest.approx(51.8, abs=0.3)
+    # the same loop with its sign inverted would read 231.8 degrees of margin
+    with pytest.raises(MeasureError):
+        phase_margin(frequency, -right)
+    # an integrating loop crosses near -135 degrees and passes; inverted it crosses near +45 and fails
+    integrating = 1e4 / (1j * frequency / 1.0) / (1 + 1j * frequency / 1e6)
+    phase_margin(frequency, integrating)
+    with pytest.raises(MeasureError):
+        phase_margin(frequency, -integrating)
+
+
+def test_sign_is_judged_at_the_crossing():
+    # a slow outer loop of the other sign dominates below 1 kHz; the inner loop crosses at 10 MHz
+    frequency = np.logspace(1, 9, 1601)
+    inner = two_pole(frequency, 1e4, 1e3, 3e7)
+    outer = -two_pole(frequency, 3e4, 30.0, 1e3)
+    margin, crossing = phase_margin(frequency, inner + outer)
+    assert crossing == pytest.approx(phase_margin(frequency, inner)[1], rel=0.02)
+    assert margin == pytest.approx(phase_margin(frequency, inner)[0], abs=1)

@@ -34,3 +34,13 @@ def test_unsettled_record_fails():
         settle_time(time, 0.35 + 0.5 * np.exp(-time / 400e-6))
     with pytest.raises(MeasureError):
         settle_time(time[:100], np.full(100, 0.35))
+
+
+def test_settling_off_the_baseline_fails():
+    time = np.linspace(0, 1e-3, 10001)
+    # settles cleanly, but 20 mV above the baseline's upper end
+    with pytest.raises(MeasureError):
+        settle_time(time, 0.382 + 0.5 * np.exp(-time / 50e-6))
+    with pytest.raises(MeasureError):
+        settle_time(time, np.full_like(time, 0.330))
+    assert settle_time(time, np.full_like(time, 0.361))[1] == pytest.approx(0.361)
