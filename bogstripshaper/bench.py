@@ -78,7 +78,7 @@ def trim_result(context, bare=True):
 def run_trim(context):
     result = trim_result(context, bare=context.seed is None)
     for name in ("peaking_ns", "code", "test_path_ns", "step_pct", "mid_code_test_ns", "tail_pct",
-                 "rise_half_ns", "fall_half_ns", "bare_shift_ns", "bare_code"):
+                 "rise_half_ns", "fall_half_ns", "gain_mv_fc", "bare_shift_ns", "bare_code"):
         if name in result:
             figure("trim", name, result[name])
 

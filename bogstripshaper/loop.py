@@ -63,32 +63,36 @@ def loop_gain_from_probe(forward_voltage, return_current):
 
 
 def phase_margin(frequency, gain):
-    """Phase margin in degrees at the first unity crossing of |T| going down, and that frequency.
+    """Worst phase margin in degrees over the crossings of |T| through unity going down, and that crossing.
 
-    A loop whose gain never reaches unity has no crossing and raises, because a margin cannot be read.
-    On this convention a negative-feedback loop lies between -180 and 0 degrees at its crossing, so a
-    phase above 0 there (a loop of the wrong sign, or one with no margin) raises as well. The sign is
-    judged at the crossing, because where a slower loop shares the break point (the holder around the
-    output stage) it dominates the lowest frequencies.
+    A loop whose gain never rises above unity, or never falls below it again, raises, because a margin
+    cannot be read. On this convention a negative-feedback loop lies between -180 and 0 degrees at a
+    crossing, so a phase above 0 there (a loop of the wrong sign, or one with no margin) raises as well.
+    The sign is judged at the crossing, because where a slower loop shares the break point (the holder
+    around the output stage and its reference buffers) it dominates the lowest frequencies, and may even
+    hold the gain below unity there.
     """
     frequency = np.asarray(frequency, dtype=float)
     gain = np.asarray(gain, dtype=complex)
     magnitude = np.abs(gain)
-    if magnitude[0] <= 1:
-        raise MeasureError("the loop gain is below unity at the lowest frequency")
-    below = np.nonzero(magnitude < 1)[0]
-    if len(below) == 0:
+    if np.all(magnitude <= 1):
+        raise MeasureError("the loop gain never rises above unity")
+    downward = np.nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0] + 1
+    if len(downward) == 0:
         raise MeasureError("the loop gain never falls below unity")
-    index = below[0]
-    # interpolate on log magnitude against log frequency
-    x0, x1 = math.log(frequency[index - 1]), math.log(frequency[index])
-    y0, y1 = math.log(magnitude[index - 1]), math.log(magnitude[index])
-    share = y0 / (y0 - y1)
-    crossing = math.exp(x0 + share * (x1 - x0))
-    phase = np.unwrap(np.angle(gain[index - 1:index + 1]))
-    angle = math.degrees(phase[0] + share * (phase[1] - phase[0]))
-    wrapped = (angle + 180.0) % 360.0 - 180.0
-    if wrapped > 0:
-        raise MeasureError(f"the loop gain is at {wrapped:+.0f} degrees where it crosses unity, so its feedback "
-                           "has the wrong sign or no margin")
-    return 180.0 + wrapped, crossing
+    worst = None
+    for index in downward:
+        # interpolate on log magnitude against log frequency
+        x0, x1 = math.log(frequency[index - 1]), math.log(frequency[index])
+        y0, y1 = math.log(magnitude[index - 1]), math.log(magnitude[index])
+        share = y0 / (y0 - y1)
+        crossing = math.exp(x0 + share * (x1 - x0))
+        phase = np.unwrap(np.angle(gain[index - 1:index + 1]))
+        angle = math.degrees(phase[0] + share * (phase[1] - phase[0]))
+        wrapped = (angle + 180.0) % 360.0 - 180.0
+        if wrapped > 0:
+            raise MeasureError(f"the loop gain is at {wrapped:+.0f} degrees where it crosses unity at "
+                               f"{crossing:.3g} Hz, so its feedback has the wrong sign or no margin")
+        if worst is None or 180.0 + wrapped < worst[0]:
+            worst = (180.0 + wrapped, crossing)
+    return worst

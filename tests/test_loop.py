@@ -94,3 +94,16 @@ def test_sign_is_judged_at_the_crossing():
     margin, crossing = phase_margin(frequency, inner + outer)
     assert crossing == pytest.approx(phase_margin(frequency, inner)[1], rel=0.02)
     assert margin == pytest.approx(phase_margin(frequency, inner)[0], abs=1)
+
+
+def test_inner_loop_held_down_by_an_outer_one():
+    # gain below unity at low frequencies, above it from about 100 kHz, crossing down near 10 MHz
+    frequency = np.logspace(1, 10, 1801)
+    s = 2j * np.pi * frequency
+    gain = 100 * (s / (2 * np.pi * 1e4)) / ((1 + s / (2 * np.pi * 1e4)) * (1 + s / (2 * np.pi * 1e5))
+                                             * (1 + s / (2 * np.pi * 1e8)))
+    margin, crossing = phase_margin(frequency, gain)
+    assert crossing == pytest.approx(1e7, rel=0.05)
+    assert margin == pytest.approx(90 - np.degrees(np.arctan(0.1)), abs=1)
+    with pytest.raises(MeasureError):
+        phase_margin(frequency, -gain)
