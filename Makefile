@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNERS := tt slow_cold fast_hot
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all idle gmid sizing rtl sim trim test pytest signoff core extract model datasheet clean
+.PHONY: all idle gmid sizing rtl sim trim corners test pytest signoff core extract model datasheet clean
 
 all: gmid rtl idle
 
@@ -30,6 +30,9 @@ sim: all
 
 trim: all
 	$(PYTHON) -m bogstripshaper.trimtable
+
+corners: all
+	$(PYTHON) -m bogstripshaper.corners
 
 pytest:
 	$(PYTHON) -m pytest -q tests
