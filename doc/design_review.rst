@@ -101,7 +101,7 @@ simulation in this project.
        period of 1.6 us rides on the previous tail.
      - medium
      - The string is biased at all times and the sequencer takes a period below 2 as 2.
-     - sim bench (no event after busy falls); the period clamp waits for the logic bench
+     - sim bench (no event from the fall of busy); the period clamp waits for the logic bench
    * - P1
      - With tau_0 at 150 ns and biquads that do not ring, the pulse fell no faster than exp(-t/tau_0)
        and held about 47% of its peak at twice the peaking time, far from near-Gaussian, while gain,
@@ -118,3 +118,100 @@ simulation in this project.
      - The attenuator gives at least 50 mV at vx at every corner (about 300 mV at out); the baseline
        bench fails when the held voltage comes within 100 mV of the ends of its span.
      - baseline bench, rows baseline and baseline_hold_margin over 10 seeds at every corner
+
+Review of the first channel
+---------------------------
+
+The first transistor-level channel was read as netlists and waveforms, its noise was broken down device
+by device, and its benches were run at further points of the specification's ranges. Its findings (F1 to
+F6) changed the CSA and the references, and a check of that revised plan found G1 to G5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 32 20
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F1
+     - ENC of 1156 e at tt and 1335 e at fast_hot. The folding sink gave 578 and 726 e with 0.16 V of
+       degeneration, because the CSA output rested at the input's level. The output stage's 280 kOhm
+       divider, the holder's reference and the injector's bias line added 372, 226 and 114 e.
+     - high
+     - CSA output held about 0.42 V below vdd and shifted down to the input's level, so the sink has
+       at least 0.5 V of degeneration; low-resistance output divider; a buffer for each reference;
+       filtered injector mirror gate.
+     - noise bench with contributors grouped by block at every corner; the README's table against the
+       budget
+   * - F2
+     - A 10 fC event 20 us after 250 fC read 12.8% low at fs, 1.98 V, 70 C, where the input rests at
+       1.21 V and the discharge device across Cf barely conducted.
+     - high
+     - A discharge path whose drive does not depend on the input's DC level.
+     - sim bench (250 fC, then 10 fC 20 us later) at every corner and in make corners
+   * - F3
+     - The trim ran out at code 15 (182.2 ns) at ss, 1.62 V, 70 C with res and cap high, where biquad
+       1's input pair was in triode, and needed code 0 at ff, 1.98 V, -20 C.
+     - high
+     - Trim range and OTA headroom for the whole of the specification's ranges, one code to spare at
+       each end.
+     - make corners (code and peaking time at every crossing); trim bench prints the code
+   * - F4
+     - Gain of 13.3 mV/fC at ss, 1.62 V, 70 C and at sf, 1.62 V, -20 C, where the CSA's step was 18.8 mV
+       (folding sink margin 33 mV) and the output stage's gain 6.40.
+     - high
+     - CSA headroom as for F1; more loop gain in the output stage at the slow corners.
+     - make corners (gain at every crossing); headroom bench
+   * - F5
+     - out moved +52 mV and -99 mV at the edges of test_en (-149 mV at a hot point) through the shared
+       reference, and the sim bench never judged it, because its quiet window began 1 us after busy
+       fell.
+     - medium
+     - A reference buffer of its own for the output stage and for the test driver; the quiet window
+       starts at the fall of busy and counts a move of either sign.
+     - sim bench; pytest case of the quiet window
+   * - F6
+     - Benches that could not fail: start-up passed a channel that never reached the baseline, a loop
+       of the wrong sign read 270 deg, the main rows ran with test_en high and every plain deck at code
+       8, two amplifiers had no loop-gain run, and the baseline was read after an operating point that
+       may have failed.
+     - high
+     - Start-up fails outside 338 to 362 mV; the loop's sign is judged at each crossing of unity; gain,
+       trim, INL, ENC and the tail run with test_en low; each trimmed deck runs at the code of its own
+       search, the baseline at both end codes; the replica amplifier and the reference buffers have
+       loop-gain runs; the baseline bench fails while out or the held node still moves; the sim bench
+       checks the test pulses against the programmed amplitude, count and period.
+     - pytest cases in tests/test_startup.py, test_loop.py, test_baseline.py, test_events.py and
+       test_trimmed.py; stability bench's list of loops
+   * - G1
+     - An nfet_01v8 follower with its body on vss shifts about 0.88 V at every corner, which puts the
+       CSA's high-impedance node above vdd at tt.
+     - high
+     - The node rests about 0.42 V below vdd with a shift that tracks the input device's V_SG.
+     - headroom bench at every corner and in make corners
+   * - G2
+     - The in-loop shifter driving the PZC's 2.6 pF puts a pole near 122 MHz against a 137 MHz
+       crossover with a bare input.
+     - high
+     - A second shifter outside the loop drives the PZC.
+     - stability bench at 2 pF, at every corner and in make corners
+   * - G3
+     - A filter on vx loads a node that carries out's divider current, so a 40 fC pulse leaves a
+       -55 mV tail at out, or the holder loses its range.
+     - high
+     - A buffer of its own for each reference, any filter ahead of it.
+     - sim bench (50 fC event and the quiet window), baseline bench (hold margin)
+   * - G4
+     - A few-kHz pole inside the holder loop leaves about 13 deg and a start-up that rings for about
+       450 us.
+     - high
+     - No pole inside the holder's bandwidth.
+     - stability bench (holder loop and reference buffers), startup bench
+   * - G5
+     - The ENC budget had no mechanism for biquads at 300 e (measured 417 e) and put the sink at 250 e
+       (computed 255 e at fast_hot).
+     - high
+     - The budget carries the measured biquads; the fast_hot total is about 995 e.
+     - noise bench with contributors grouped by block
