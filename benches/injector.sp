@@ -38,7 +38,7 @@ setcs rundir = "$inputdir"
 setcs root = "$ROOT"
 save v(out) v(inject) v(xdut.xinjector.bot) i(vcharge) v(busy) v(start) v(code0) v(code1) v(code2) v(code3) v(code4) v(program_amplitude) v(program_pulses) v(program_period) v(cap_density) v(cap_bias)
 cd $root
-tran 2n 6u 0 2n
+tran 2n 6.8u 0 2n
 cd $rundir
 set wr_singlescale
 set wr_vecnames
