@@ -2,9 +2,9 @@ PYTHON ?= python3
 CORNERS := tt slow_cold fast_hot
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all idle gmid sizing rtl sim trim test pytest signoff core extract model datasheet clean
+.PHONY: all idle gmid sizing rtl sim trim test pytest signoff core extract picture model datasheet clean
 
-all: gmid rtl idle
+all: gmid rtl idle core
 
 idle: build/bench/outstage_x63.spice
 
@@ -39,7 +39,18 @@ signoff: all
 
 test: pytest signoff
 
-core extract model datasheet:
+core: build/layout/shaper.gds
+
+build/layout/shaper.gds: layout/shaper.py circuit/shaper.spice
+	$(PYTHON) layout/shaper.py
+
+extract: core
+	signoff extract signoff/shaper.toml shaper
+
+picture: core
+	$(PYTHON) layout/picture.py build/layout/shaper.gds doc/shaper_layout.png
+
+model datasheet:
 	@echo "make $@: not built yet, see signoff/pending" >&2; exit 1
 
 clean:

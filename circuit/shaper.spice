@@ -80,8 +80,8 @@ XMC3 ct ibq vss vss sky130_fd_pr__nfet_01v8 w=352.46 l=1 nf=36 ad=51.107 as=53.9
 XMC4 ct ibq vss vss sky130_fd_pr__nfet_01v8 w=352.46 l=1 nf=36 ad=51.107 as=53.946 pd=362.90 ps=383.06 $ half of the shared tail gm/id 22, 51 uA
 XMC5 cd cd vdd vdd sky130_fd_pr__pfet_01v8 w=74.15 l=1 nf=8 ad=10.752 as=13.440 pd=76.47 ps=95.59 $ mirror gm/id 12, 51 uA
 XMC6 b1 cd vdd vdd sky130_fd_pr__pfet_01v8 w=76.375 l=1 nf=8 ad=11.074 as=13.843 pd=78.69 ps=98.37 $ mirror gm/id 12, 51 uA, output skewed
-XC1 n1 vss sky130_fd_pr__cap_mim_m3_1 w=87.51 l=87.51 $ 16.43 pF with the gates and drains
-XC2 b1 vss sky130_fd_pr__cap_mim_m3_1 w=87.645 l=87.645 $ 16.43 pF with the gates and drains
+XC1 n1 vss sky130_fd_pr__cap_mim_m3_1 w=14.275 l=14.275 m=37 $ 15.5 pF in units of c3, 16.4 pF with the gates and drains
+XC2 b1 vss sky130_fd_pr__cap_mim_m3_1 w=14.275 l=14.275 m=37 $ 15.5 pF in units of c3, 16.4 pF with the gates and drains
 
 * biquad 2
 XME1 ed b1 es1 vss sky130_fd_pr__nfet_01v8 w=220.385 l=1 nf=23 ad=33.345 as=33.345 pd=236.93 ps=236.93 $ gm/id 20, 85 uA, g 1.46 mS
@@ -117,7 +117,7 @@ XMG4 gt ibq vss vss sky130_fd_pr__nfet_01v8 w=528.69 l=1 nf=53 ad=78.106 as=78.1
 XMG5 gd gd vdd vdd sky130_fd_pr__pfet_01v8 w=111.225 l=1 nf=12 ad=16.128 as=18.816 pd=114.70 ps=133.82 $ mirror gm/id 12, 77 uA
 XMG6 bq2 gd vdd vdd sky130_fd_pr__pfet_01v8 w=114.56 l=1 nf=12 ad=16.611 as=19.380 pd=118.04 ps=137.71 $ mirror gm/id 12, 77 uA, output skewed
 XC3 n3 vss sky130_fd_pr__cap_mim_m3_1 w=14.275 l=14.275 $ 1.78 pF with the gates and drains
-XC4 bq2 vss sky130_fd_pr__cap_mim_m3_1 w=79.49 l=79.49 $ 13.71 pF with the gates and drains
+XC4 bq2 vss sky130_fd_pr__cap_mim_m3_1 w=14.275 l=14.275 m=30 $ 12.6 pF in units of c3, 13.6 pF with the gates and drains
 
 * bias
 XMBQ ibq ibq vss vss sky130_fd_pr__nfet_01v8 w=68.88 l=1 nf=7 ad=11.414 as=11.414 pd=81.04 ps=81.04 $ ibq diode, tail density
@@ -127,14 +127,4 @@ XMBN ibn ibn vss vss sky130_fd_pr__nfet_01v8 w=6.06 l=2 ad=1.757 as=1.757 pd=12.
 XMBNN pbn ibn vss vss sky130_fd_pr__nfet_01v8 w=6.06 l=2 ad=1.757 as=1.757 pd=12.70 ps=12.70 $ ibn copy to the pfet load diode
 XMBNP pbn pbn vdd vdd sky130_fd_pr__pfet_01v8 w=14.49 l=1 nf=2 ad=2.101 as=4.202 pd=15.07 ps=30.14 $ pfet load diode, gm/id 12
 
-* wire estimate
-Cw_sum sum vss 15f
-Cw_st1 st1 vss 20f
-Cw_tap tap vss 10f
-Cw_rtap rtap vss 10f
-Cw_rep rep vss 10f
-Cw_n1 n1 vss 20f
-Cw_b1 b1 vss 30f
-Cw_n3 n3 vss 20f
-Cw_bq2 bq2 vss 30f
 .ends shaper
