@@ -16,7 +16,8 @@ MET2, VIA2, MET3, VIA3, MET4 = (69, 20), (69, 44), (70, 20), (70, 44), (71, 20)
 CAPM, NSDM, PSDM, NPC, RPM = (89, 44), (93, 44), (94, 20), (95, 20), (86, 20)
 MET3_LABEL, MET3_PIN = (70, 5), (70, 16)
 
-ROW_WIDTH = 130.0
+ROW_WIDTH = 92.0
+STRAP_PITCH = 1.0
 GROUP_GAP = 2.0
 TRACK_PITCH = 0.8
 RAIL_PITCH = 0.6
@@ -78,16 +79,16 @@ PLACEMENT = [
     ("row", "stage 1 and replica resistors"),
     ("resistors", "XRS3", "XRS4", "XRR3", "XRR4", "XRSZ", "XRRZ"),
     ("resistors", "XRS", "XRDT", "XRDB", "XRRT", "XRRB"),
-    ("row", "capacitors"),
-    ("caps", "XC1"),
-    ("row", ""),
-    ("caps", "XC2"),
-    ("row", ""),
-    ("caps", "XC4", "XCRC"),
-    ("row", ""),
-    ("caps", "XCRF", "XCS", "XCSC", "XC3"),
-    ("row", ""),
-    ("cf", "XCPZ1", "XCPZ2", "XCPZ3", "XCPZ4", "XCPZ5"),
+]
+
+# capacitor shelves over the devices, bottom first
+CAPACITORS = [
+    ("XC1",),
+    ("XC2",),
+    ("XC4",),
+    ("cf", "XCPZ1", "XCPZ2", "XCPZ3", "XCPZ4", "XCPZ5", "XCRC"),
+    ("XCRF", "XCSC"),
+    ("XCS", "XC3"),
 ]
 
 PORTS = ["vdd", "vss", "csa", "vrep", "vgf", "vcm", "ibn", "ibq", "bq2"]
@@ -251,53 +252,50 @@ def mim_unit(cell, x, y, size):
 
 
 def mim_array(cell, x, y, size, count, columns, nets):
-    """count units on one bottom plate under one met4 top plate."""
+    """count units on one bottom plate under one met4 top plate; both plates come out at the bottom."""
     top_net, bottom_net = nets
-    rows = math.ceil(count / columns)
     columns = min(columns, count)
+    rows = math.ceil(count / columns)
     pitch = size + 1.0
-    width, height = columns * pitch - 1.0 + 0.6, rows * pitch - 1.0 + 0.6
+    width, height = columns * pitch - 1.0 + 0.6, rows * pitch - 1.0 + 1.5
     box(cell, MET3, x, y, x + width, y + height)
     for k in range(count):
-        mim_unit(cell, x + 0.3 + (k % columns) * pitch, y + 0.3 + (k // columns) * pitch, size)
-    box(cell, MET4, x + 0.5, y + 0.5, x + width - 0.5, y + height - 0.5)
+        mim_unit(cell, x + 0.3 + (k % columns) * pitch, y + 1.2 + (k // columns) * pitch, size)
+    box(cell, MET4, x + 0.5, y + 1.0, x + width - 0.5, y + height - 0.5)
+    box(cell, VIA3, x + 0.5, y + 0.3, x + 0.7, y + 0.5)
+    box(cell, MET4, x + 0.3, y + 0.2, x + 0.9, y + 0.6)
     island = Island(width, height)
-    island.stubs.append((x + 0.5, y + height, bottom_net, "m3"))
-    island.stubs.append((x + width - 1.0, y + height - 0.5, top_net, "m4"))
+    island.stubs.append((x + 0.6, y + 0.2, bottom_net, "m4"))
+    island.stubs.append((x + 2.0, y + 1.0, top_net, "m4"))
     return island
 
 
 def cf_array(cell, x, y, size, count, nets):
-    """The pole-zero copies of cf in one row, ringed by dummy units whose plates are shorted."""
+    """The pole-zero copies of cf in one column, ringed by dummy units whose plates are shorted."""
     top_net, bottom_net = nets
     gap = 2.2
     pitch = size + gap
-    columns = count + 2
-    for row in range(3):
-        for column in range(columns):
+    for row in range(count + 2):
+        for column in range(3):
             ux, uy = x + 0.45 + column * pitch, y + 0.45 + row * pitch
-            if row == 1 and 0 < column <= count:
-                mim_unit(cell, ux, uy, size)
+            mim_unit(cell, ux, uy, size)
+            if column == 1 and 0 < row <= count:
                 continue
             box(cell, MET3, ux - 0.45, uy - 0.45, ux + size + 0.45, uy + size + 0.45)
-            mim_unit(cell, ux, uy, size)
             box(cell, MET4, ux + 0.2, uy + size - 0.2, ux + 0.6, uy + size + 0.45)
             box(cell, VIA3, ux + 0.3, uy + size + 0.15, ux + 0.5, uy + size + 0.35)
-    # active row: one bottom plate, top plates bridged at mid height
+
+    # active column: one bottom plate, top plates bridged down the middle
     left, low = x + 0.45 + pitch, y + 0.45 + pitch
-    right = left + count * pitch - gap
-    box(cell, MET3, left - 0.3, low - 0.3, right + 0.3, low + size + 0.6)
-    box(cell, MET4, left + 0.2, low + size / 2 - 0.5, right - 0.2, low + size / 2 + 0.5)
-    middle = count // 2
-    exit_bottom = left + middle * pitch - gap / 2
-    box(cell, VIA3, exit_bottom - 0.1, low + size + 0.26, exit_bottom + 0.1, low + size + 0.46)
-    box(cell, MET4, exit_bottom - 0.3, low + size + 0.16, exit_bottom + 0.3, y + 3 * pitch - gap + 0.9)
-    exit_top = left + (middle + 1) * pitch - gap / 2
-    box(cell, MET4, exit_top - gap / 2 - 0.5, low + size - 1.0, exit_top + 0.3, low + size - 0.2)
-    box(cell, MET4, exit_top - 0.3, low + size - 1.0, exit_top + 0.3, y + 3 * pitch - gap + 0.9)
-    island = Island(columns * pitch - gap + 0.9, 3 * pitch - gap + 0.9)
-    island.stubs.append((exit_bottom, y + island.height, bottom_net, "m4"))
-    island.stubs.append((exit_top, y + island.height, top_net, "m4"))
+    top = low + (count - 1) * pitch + size
+    box(cell, MET3, left - 0.3, low - 0.6, left + size + 0.3, top + 0.3)
+    box(cell, MET4, left + size / 2 - 0.5, low + 0.2, left + size / 2 + 0.5, top - 0.2)
+    box(cell, VIA3, left + 0.5, low - 0.5, left + 0.7, low - 0.3)
+    box(cell, MET4, left - gap / 2 - 0.3, low - 0.6, left + 0.8, low - 0.2)
+    box(cell, MET4, left + size - 0.5, low + 0.2, left + size + gap / 2 + 0.3, low + 1.0)
+    island = Island(3 * pitch - gap + 0.9, (count + 2) * pitch - gap + 0.9)
+    island.stubs.append((left - gap / 2, low - 0.2, bottom_net, "m4"))
+    island.stubs.append((left + size + gap / 2, low + 1.0, top_net, "m4"))
     return island
 
 
@@ -371,10 +369,6 @@ class Layout:
                     self.place(kind, device.nodes[3], [piece])
         elif style == "resistors":
             self.place("r", "vss", devices)
-        elif style == "caps":
-            self.place(style, None, devices)
-        elif style == "cf":
-            self.place(style, None, [tuple(devices)])
         else:
             sys.exit(f"shaper.py: unknown placement style {style}")
 
@@ -397,13 +391,7 @@ class Layout:
         if kind in "np":
             device, fingers = piece
             return 0.29 + fingers * (device.get("l") + 0.29) + 0.45 + 0.185 + 0.27
-        if kind == "r":
-            return len(segments(piece)) * (piece.get("w") + 1.3) + 0.6
-        if kind == "cf":
-            return (piece[0].get("w") + 2.0) * (len(piece) + 2) + 1.0
-        size, count = piece.get("w"), int(piece.get("m", 1))
-        return cap_columns(piece) * (size + 1.0) + 2.0
-
+        return len(segments(piece)) * (piece.get("w") + 1.3) + 0.6
     # drawing
 
     def draw(self, origin):
@@ -417,9 +405,8 @@ class Layout:
                 x, segment_top = self.draw_segment(segment, x, y, stubs)
                 top = max(top, segment_top)
                 x += GROUP_GAP
-            gap = 1.5 if any(segment["kind"] in ("caps", "cf") for segment in row["segments"]) else 0.5
             nets = sorted({stub[2] for stub in stubs}, key=lambda net: min(s[0] for s in stubs if s[2] == net))
-            base = y + top + gap
+            base = y + top + 0.5
             rails = {net: base + 0.4 + i * RAIL_PITCH for i, net in enumerate(nets)}
             channels.append((stubs, rails))
             y = base + 0.4 + len(nets) * RAIL_PITCH + 0.4 + 1.3
@@ -456,26 +443,6 @@ class Layout:
             x -= 1.3
             self.tap(start, x, y, "vss", "r", height, stubs)
             return x, height
-        if kind == "caps":
-            height = 0.0
-            for device in pieces:
-                size = device.get("w")
-                if abs(device.get("l") - size) > 1e-6:
-                    sys.exit(f"shaper.py: {device.name} must be square (w = l)")
-                island = mim_array(self.cell, x, y, size, int(device.get("m", 1)), cap_columns(device), device.nodes[:2])
-                stubs.extend(island.stubs)
-                height = max(height, island.height)
-                x += island.width + GROUP_GAP
-            return x - GROUP_GAP, height
-        if kind == "cf":
-            pieces = pieces[0]
-            nets = {tuple(device.nodes[:2]) for device in pieces}
-            sizes = {(device.get("w"), device.get("l")) for device in pieces}
-            if len(nets) != 1 or len(sizes) != 1 or any(device.get("m", 1) != 1 for device in pieces):
-                sys.exit("shaper.py: the pole-zero capacitors must be equal units on the same nets")
-            island = cf_array(self.cell, x, y, pieces[0].get("w"), len(pieces), nets.pop())
-            stubs.extend(island.stubs)
-            return x + island.width, island.height
         sys.exit(f"shaper.py: unknown segment kind {kind}")
 
     def tap(self, left, right, y, net, kind, height, stubs):
@@ -492,6 +459,42 @@ class Layout:
             box(self.cell, NWELL, left - 0.3, y - 1.3, right + 0.3, y + height + 0.3)
         stubs.append((left + 0.13, y - 0.70, net, "m1"))
 
+    def shelves(self, left, right):
+        """Capacitors in shelves over the devices; each terminal drops to a met4 strap in the gap below its shelf."""
+        y, straps = 0.0, []
+        for shelf in CAPACITORS:
+            cf = shelf[0] == "cf"
+            names = shelf[1:] if cf else shelf
+            for name in names:
+                if name not in self.devices or self.devices[name].kind != "c":
+                    sys.exit(f"shaper.py: the capacitor shelves name {name}, which circuit/shaper.spice lacks as a capacitor")
+            caps = [self.devices[name] for name in names]
+            count = 2 * (len(caps) - (4 if cf else 0))
+            base = y + 0.8 + count * STRAP_PITCH + 0.4
+            x, top, stubs = left, base, []
+            if cf:
+                units, caps = caps[:5], caps[5:]
+                nets = {tuple(device.nodes[:2]) for device in units}
+                sizes = {(device.get("w"), device.get("l"), device.get("m", 1)) for device in units}
+                if len(nets) != 1 or len(sizes) != 1 or units[0].get("m", 1) != 1:
+                    sys.exit("shaper.py: the pole-zero capacitors must be equal single units on the same nets")
+                island = cf_array(self.cell, x, base, units[0].get("w"), len(units), nets.pop())
+                stubs += island.stubs
+                x, top = x + island.width + 1.5, max(top, base + island.height)
+            for device in caps:
+                size = device.get("w")
+                if abs(device.get("l") - size) > 1e-6:
+                    sys.exit(f"shaper.py: {device.name} must be square (w = l)")
+                island = mim_array(self.cell, x, base, size, int(device.get("m", 1)), cap_columns(device, right - left), device.nodes[:2])
+                stubs += island.stubs
+                x, top = x + island.width + 1.5, max(top, base + island.height)
+            if x - 1.5 > right:
+                sys.exit(f"shaper.py: capacitor shelf {names} is {x - 1.5 - left:.1f} um wide, more than {right - left:.1f} um")
+            for k, (xs, ys, net, _) in enumerate(sorted(stubs, key=lambda stub: -stub[0])):
+                straps.append((xs, ys, net, y + 0.8 + k * STRAP_PITCH))
+            y = top + 1.0
+        return straps, y
+
     def route(self, channels, tracks):
         for stubs, rails in channels:
             for net, rail in rails.items():
@@ -502,19 +505,10 @@ class Layout:
                     high = max(high, tracks[net] + 0.2)
                     box(self.cell, VIA2, tracks[net] - 0.1, rail - 0.1, tracks[net] + 0.1, rail + 0.1)
                 box(self.cell, MET2, low, rail - 0.15, high, rail + 0.15)
-            for x, y, net, layer in stubs:
+            for x, y, net, _ in stubs:
                 rail = rails[net]
-                if layer == "m1":
-                    box(self.cell, MET1, x - 0.13, y - 0.1, x + 0.13, rail + 0.2)
-                    box(self.cell, VIA1, x - 0.075, rail - 0.075, x + 0.075, rail + 0.075)
-                elif layer == "m3":
-                    box(self.cell, MET3, x - 0.2, y - 0.1, x + 0.2, rail + 0.2)
-                    box(self.cell, VIA2, x - 0.1, rail - 0.1, x + 0.1, rail + 0.1)
-                else:
-                    box(self.cell, MET4, x - 0.3, y - 0.1, x + 0.3, rail + 0.25)
-                    box(self.cell, VIA3, x - 0.1, rail - 0.1, x + 0.1, rail + 0.1)
-                    box(self.cell, MET3, x - 0.3, rail - 0.25, x + 0.3, rail + 0.25)
-                    box(self.cell, VIA2, x - 0.1, rail - 0.1, x + 0.1, rail + 0.1)
+                box(self.cell, MET1, x - 0.13, y - 0.1, x + 0.13, rail + 0.2)
+                box(self.cell, VIA1, x - 0.075, rail - 0.075, x + 0.075, rail + 0.075)
 
 
 def segments(device):
@@ -523,10 +517,9 @@ def segments(device):
     return [length / count] * count
 
 
-def cap_columns(device):
+def cap_columns(device, width):
     size, count = device.get("w"), int(device.get("m", 1))
-    fit = max(1, int((ROW_WIDTH + 1.0) / (size + 1.0)))
-    return min(count, fit, max(1, math.ceil(math.sqrt(count * 1.3))))
+    return max(1, min(count, int((width - 0.6 + 1.0) / (size + 1.0))))
 
 
 def main():
@@ -540,30 +533,42 @@ def main():
             continue
         placed += entry[1:]
         layout.group(entry[0], entry[1:])
+    for shelf in CAPACITORS:
+        placed += [name for name in shelf if name != "cf"]
     if missing := sorted(set(devices) - set(placed)):
         sys.exit(f"shaper.py: no place for {', '.join(missing)}; add them to the placement table")
     if twice := sorted({name for name in placed if placed.count(name) > 1}):
         sys.exit(f"shaper.py: placed twice: {', '.join(twice)}")
 
-    # a track for every port and every net that more than one row uses
+    # a track for every port and every net that more than one row or shelf uses
     trial = Layout(devices)
     trial.rows = layout.rows
     channels, _ = trial.draw(0.0)
+    straps, _ = trial.shelves(0.0, ROW_WIDTH)
     rows_of = {}
     for index, (stubs, rails) in enumerate(channels):
         for net in rails:
             rows_of.setdefault(net, set()).add(index)
-    shared = [net for net in ports] + sorted(net for net, rows in rows_of.items() if len(rows) > 1 and net not in ports)
+    for *_, net, y in straps:
+        rows_of.setdefault(net, set()).add(("strap", y))
+    shared = ports + sorted(net for net, rows in rows_of.items() if len(rows) > 1 and net not in ports)
     tracks = {net: 0.6 + i * TRACK_PITCH for i, net in enumerate(shared)}
     band = 0.6 + len(shared) * TRACK_PITCH + 2.0
 
-    channels, height = layout.draw(band)
+    channels, _ = layout.draw(band)
+    straps, _ = layout.shelves(band + 1.5, band + ROW_WIDTH)
     layout.route(channels, tracks)
+    reach = {}
+    for x, y, net, strap in straps:
+        box(layout.cell, MET4, x - 0.3, strap - 0.25, x + 0.3, y + 0.1)
+        box(layout.cell, MET4, tracks[net] - 0.3, strap - 0.25, x + 0.3, strap + 0.25)
+        box(layout.cell, VIA3, tracks[net] - 0.1, strap - 0.1, tracks[net] + 0.1, strap + 0.1)
+        reach.setdefault(net, []).append(strap)
     for net, x in tracks.items():
-        ys = [rails[net] for _, rails in channels if net in rails]
+        ys = [rails[net] for _, rails in channels if net in rails] + reach.get(net, [])
         if not ys:
             sys.exit(f"shaper.py: port {net} reaches no device")
-        low, high = min(ys) - 0.2, max(ys) + 0.2
+        low, high = min(ys) - 0.25, max(ys) + 0.25
         if net in ports:
             low = min(low, 0.0)
         box(layout.cell, MET3, x - 0.17, low, x + 0.17, high)
