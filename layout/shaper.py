@@ -271,7 +271,7 @@ def mim_array(cell, x, y, size, count, columns, nets):
 
 
 def cf_array(cell, x, y, size, count, nets):
-    """The pole-zero copies of cf in one column, ringed by dummy units whose plates are shorted."""
+    """The pole-zero copies of cf in one column, ringed by dummy units joined on both plates to vss."""
     top_net, bottom_net = nets
     gap = 2.2
     pitch = size + gap
@@ -284,6 +284,10 @@ def cf_array(cell, x, y, size, count, nets):
             box(cell, MET3, ux - 0.45, uy - 0.45, ux + size + 0.45, uy + size + 0.45)
             box(cell, MET4, ux + 0.2, uy + size - 0.2, ux + 0.6, uy + size + 0.45)
             box(cell, VIA3, ux + 0.3, uy + size + 0.15, ux + 0.5, uy + size + 0.35)
+            if row in (0, count + 1) and column < 2:
+                box(cell, MET3, ux + size, uy + size / 2 - 1.0, ux + pitch, uy + size / 2 + 1.0)
+            if column != 1 and row <= count:
+                box(cell, MET3, ux + size / 2 - 1.0, uy + size, ux + size / 2 + 1.0, uy + pitch)
 
     # active column: one bottom plate, top plates bridged down the middle
     left, low = x + 0.45 + pitch, y + 0.45 + pitch
@@ -294,6 +298,7 @@ def cf_array(cell, x, y, size, count, nets):
     box(cell, MET4, left - gap / 2 - 0.3, low - 0.6, left + 0.8, low - 0.2)
     box(cell, MET4, left + size - 0.5, low + 0.2, left + size + gap / 2 + 0.3, low + 1.0)
     island = Island(3 * pitch - gap + 0.9, (count + 2) * pitch - gap + 0.9)
+    island.stubs.append((x + 1.45, y + 0.65, "vss", "m4"))
     island.stubs.append((left - gap / 2, low - 0.2, bottom_net, "m4"))
     island.stubs.append((left + size + gap / 2, low + 1.0, top_net, "m4"))
     return island
@@ -469,7 +474,7 @@ class Layout:
                 if name not in self.devices or self.devices[name].kind != "c":
                     sys.exit(f"shaper.py: the capacitor shelves name {name}, which circuit/shaper.spice lacks as a capacitor")
             caps = [self.devices[name] for name in names]
-            count = 2 * (len(caps) - (4 if cf else 0))
+            count = 2 * len(caps) - (7 if cf else 0)
             base = y + 0.8 + count * STRAP_PITCH + 0.4
             x, top, stubs = left, base, []
             if cf:
