@@ -14,18 +14,18 @@ POLY, POLYRES, LICON = (66, 20), (66, 13), (66, 44)
 LI, MCON, MET1, VIA1 = (67, 20), (67, 44), (68, 20), (68, 44)
 MET2, VIA2, MET3, VIA3, MET4 = (69, 20), (69, 44), (70, 20), (70, 44), (71, 20)
 CAPM, NSDM, PSDM, NPC, RPM = (89, 44), (93, 44), (94, 20), (95, 20), (86, 20)
-MET3_LABEL, MET3_PIN = (70, 5), (70, 16)
+MET1_LABEL, MET1_PIN = (68, 5), (68, 16)
 
 ROW_WIDTH = 92.0
 STRAP_PITCH = 1.0
 GROUP_GAP = 2.0
-TRACK_PITCH = 0.8
+TRACK_PITCH = 0.5
 RAIL_PITCH = 0.6
 RES_SEGMENT = 62.0
 
 # placement table: one entry a group, placed left to right and wrapped into rows
 PLACEMENT = [
-    ("row", "pole-zero copies, stage 1 and its replica"),
+    # pole-zero copies, stage 1 and its replica
     ("array", "XMPZ1", "XMPZ2", "XMPZ3", "XMPZ4", "XMPZ5"),
     ("pair", "XMS1", "XMS2"),
     ("pair", "XMS3", "XMS4"),
@@ -33,62 +33,61 @@ PLACEMENT = [
     ("pair", "XMR3", "XMR4"),
     ("each", "XMS5", "XMR5"),
     ("each", "XMS6", "XMR6"),
-    ("row", "bias"),
+    # bias
     ("each", "XMBQ", "XMBQN", "XMBN", "XMBNN"),
     ("each", "XMBQP", "XMBNP"),
-    ("row", "biquad 1, ota a"),
+    # biquad 1, ota a
     ("centroid", "XMA1", "XMA2"),
     ("pair", "XMA5", "XMA6"),
     ("resistors", "XRA", "XRA5", "XRA6"),
     ("each", "XMA3", "XMA4"),
-    ("row", "biquad 1, ota d"),
+    # biquad 1, ota d
     ("pair", "XMD1", "XMD2"),
     ("resistors", "XRD1", "XRD2"),
     ("pair", "XMD5", "XMD6"),
     ("each", "XMD3", "XMD4"),
-    ("row", "biquad 1, ota b"),
+    # biquad 1, ota b
     ("pair", "XMB1", "XMB2"),
     ("resistors", "XRB1", "XRB2"),
     ("pair", "XMB5", "XMB6"),
     ("each", "XMB3", "XMB4"),
-    ("row", "biquad 1, ota c"),
+    # biquad 1, ota c
     ("pair", "XMC1", "XMC2"),
     ("resistors", "XRC1", "XRC2"),
     ("pair", "XMC5", "XMC6"),
     ("each", "XMC3", "XMC4"),
-    ("row", "biquad 2, ota e"),
+    # biquad 2, ota e
     ("pair", "XME1", "XME2"),
     ("resistors", "XRE1", "XRE2"),
     ("pair", "XME5", "XME6"),
     ("each", "XME3", "XME4"),
-    ("row", "biquad 2, ota h"),
+    # biquad 2, ota h
     ("pair", "XMH1", "XMH2"),
     ("resistors", "XRH1", "XRH2"),
     ("pair", "XMH5", "XMH6"),
     ("each", "XMH3", "XMH4"),
-    ("row", "biquad 2, ota f"),
+    # biquad 2, ota f
     ("pair", "XMF1", "XMF2"),
     ("resistors", "XRF1", "XRF2"),
     ("pair", "XMF5", "XMF6"),
     ("each", "XMF3", "XMF4"),
-    ("row", "biquad 2, ota g"),
+    # biquad 2, ota g
     ("pair", "XMG1", "XMG2"),
     ("resistors", "XRG1", "XRG2"),
     ("pair", "XMG5", "XMG6"),
     ("each", "XMG3", "XMG4"),
-    ("row", "stage 1 and replica resistors"),
+    # stage 1 and replica resistors
     ("resistors", "XRS3", "XRS4", "XRR3", "XRR4", "XRSZ", "XRRZ"),
     ("resistors", "XRS", "XRDT", "XRDB", "XRRT", "XRRB"),
 ]
 
-# capacitor shelves over the devices, bottom first
+# capacitor shelves over the devices, bottom first, left to right; a tuple is the pole-zero array of cf units
 CAPACITORS = [
     ("XC1",),
     ("XC2",),
     ("XC4",),
-    ("cf", "XCPZ1", "XCPZ2", "XCPZ3", "XCPZ4", "XCPZ5", "XCRC"),
-    ("XCRF", "XCSC"),
-    ("XCS", "XC3"),
+    ("XCRC", ("XCPZ1", "XCPZ2", "XCPZ3", "XCPZ4", "XCPZ5"), "XCSC"),
+    ("XCRF", "XCS", "XC3"),
 ]
 
 PORTS = ["vdd", "vss", "csa", "vrep", "vgf", "vcm", "ibn", "ibq", "bq2"]
@@ -262,11 +261,11 @@ def mim_array(cell, x, y, size, count, columns, nets):
     for k in range(count):
         mim_unit(cell, x + 0.3 + (k % columns) * pitch, y + 1.2 + (k // columns) * pitch, size)
     box(cell, MET4, x + 0.5, y + 1.0, x + width - 0.5, y + height - 0.5)
-    box(cell, VIA3, x + 0.5, y + 0.3, x + 0.7, y + 0.5)
-    box(cell, MET4, x + 0.3, y + 0.2, x + 0.9, y + 0.6)
+    box(cell, VIA3, x + width - 0.7, y + 0.3, x + width - 0.5, y + 0.5)
+    box(cell, MET4, x + width - 0.9, y + 0.2, x + width - 0.3, y + 0.6)
     island = Island(width, height)
-    island.stubs.append((x + 0.6, y + 0.2, bottom_net, "m4"))
-    island.stubs.append((x + 2.0, y + 1.0, top_net, "m4"))
+    island.stubs.append((x + width - 0.6, y + 0.2, bottom_net, "m4"))
+    island.stubs.append((x + width - 2.0, y + 1.0, top_net, "m4"))
     return island
 
 
@@ -298,7 +297,7 @@ def cf_array(cell, x, y, size, count, nets):
     box(cell, MET4, left - gap / 2 - 0.3, low - 0.6, left + 0.8, low - 0.2)
     box(cell, MET4, left + size - 0.5, low + 0.2, left + size + gap / 2 + 0.3, low + 1.0)
     island = Island(3 * pitch - gap + 0.9, (count + 2) * pitch - gap + 0.9)
-    island.stubs.append((x + 1.45, y + 0.65, "vss", "m4"))
+    island.stubs.append((x + 0.45 + 2 * pitch + size - 1.0, y + 0.65, "vss", "m4"))
     island.stubs.append((left - gap / 2, low - 0.2, bottom_net, "m4"))
     island.stubs.append((left + size + gap / 2, low + 1.0, top_net, "m4"))
     return island
@@ -368,29 +367,40 @@ class Layout:
             self.place(kind, "vss" if kind == "n" else "vdd", [(device, 1) for device in devices], dummies=True)
         elif style == "each":
             for device in devices:
-                pitch = device.get("l") + 0.29
-                chunk = max(1, int((ROW_WIDTH - 3.0) / pitch))
-                for piece in islands_of(device, chunk):
-                    self.place(kind, device.nodes[3], [piece])
+                self.place(kind, device.nodes[3], [(device, int(device.get("nf", 1)))])
         elif style == "resistors":
             self.place("r", "vss", devices)
         else:
             sys.exit(f"shaper.py: unknown placement style {style}")
 
     def place(self, kind, body, pieces, dummies=False):
-        """Append pieces to the current row, wrapping to a new row when they do not fit."""
-        width = sum(self.estimate(kind, piece) for piece in pieces) + (2 * self.estimate(kind, pieces[0]) if dummies else 0) + 1.2
-        if width > ROW_WIDTH and len(pieces) > 1:
-            cut = len(pieces) // 2
-            self.place(kind, body, pieces[:cut], dummies)
-            self.place(kind, body, pieces[cut:], dummies)
-            return
-        row = self.rows[-1]
-        if row["used"] and row["used"] + GROUP_GAP + width > ROW_WIDTH:
-            self.start_row()
+        """Fill the current row with pieces and go on in new rows; a single wide transistor is cut to fill a row."""
+        pieces = list(pieces)
+        while pieces:
             row = self.rows[-1]
-        row["used"] += width + (GROUP_GAP if row["used"] else 0)
-        self.segment(kind, body, pieces, dummies)
+            room = ROW_WIDTH - row["used"] - (GROUP_GAP if row["used"] else 0)
+            width = 1.2 + (2 * self.estimate(kind, pieces[0]) if dummies else 0)
+            taken = []
+            for piece in pieces:
+                if width + self.estimate(kind, piece) > room:
+                    break
+                taken.append(piece)
+                width += self.estimate(kind, piece)
+            rest = pieces[len(taken):]
+            if not taken and kind in "np":
+                device, fingers = pieces[0]
+                fit = int((room - width - 1.2) / (device.get("l") + 0.29))
+                if fit >= min(fingers, 4):
+                    taken, rest = [(device, fit)], [(device, fingers - fit)] + pieces[1:]
+                    width += self.estimate(kind, taken[0])
+            if not taken:
+                if not row["used"]:
+                    sys.exit(f"shaper.py: {pieces[0]} does not fit in a row of {ROW_WIDTH} um")
+                self.start_row()
+                continue
+            row["used"] += width + (GROUP_GAP if row["used"] else 0)
+            self.segment(kind, body, taken, dummies)
+            pieces = rest
 
     def estimate(self, kind, piece):
         if kind in "np":
@@ -464,39 +474,59 @@ class Layout:
             box(self.cell, NWELL, left - 0.3, y - 1.3, right + 0.3, y + height + 0.3)
         stubs.append((left + 0.13, y - 0.70, net, "m1"))
 
-    def shelves(self, left, right):
-        """Capacitors in shelves over the devices; each terminal drops to a met4 strap in the gap below its shelf."""
+    def shelves(self, left, right, tracks, rails):
+        """Capacitors in shelves over the devices and the tracks. Each terminal drops to a met4 strap in the gap
+        below its shelf, and the strap runs left to its net's track, on a level clear of the rails crossing there."""
         y, straps = 0.0, []
         for shelf in CAPACITORS:
-            cf = shelf[0] == "cf"
-            names = shelf[1:] if cf else shelf
+            names = [name for entry in shelf for name in (entry if isinstance(entry, tuple) else (entry,))]
             for name in names:
                 if name not in self.devices or self.devices[name].kind != "c":
                     sys.exit(f"shaper.py: the capacitor shelves name {name}, which circuit/shaper.spice lacks as a capacitor")
-            caps = [self.devices[name] for name in names]
-            count = 2 * len(caps) - (7 if cf else 0)
-            base = y + 0.8 + count * STRAP_PITCH + 0.4
-            x, top, stubs = left, base, []
-            if cf:
-                units, caps = caps[:5], caps[5:]
-                nets = {tuple(device.nodes[:2]) for device in units}
-                sizes = {(device.get("w"), device.get("l"), device.get("m", 1)) for device in units}
-                if len(nets) != 1 or len(sizes) != 1 or units[0].get("m", 1) != 1:
-                    sys.exit("shaper.py: the pole-zero capacitors must be equal single units on the same nets")
-                island = cf_array(self.cell, x, base, units[0].get("w"), len(units), nets.pop())
-                stubs += island.stubs
-                x, top = x + island.width + 1.5, max(top, base + island.height)
-            for device in caps:
-                size = device.get("w")
-                if abs(device.get("l") - size) > 1e-6:
+            planned, x = [], left
+            for entry in shelf:
+                if isinstance(entry, tuple):
+                    units = [self.devices[name] for name in entry]
+                    nets = {tuple(unit.nodes[:2]) for unit in units}
+                    sizes = {(unit.get("w"), unit.get("l"), unit.get("m", 1)) for unit in units}
+                    if len(nets) != 1 or len(sizes) != 1 or units[0].get("m", 1) != 1:
+                        sys.exit("shaper.py: the pole-zero capacitors must be equal single units on the same nets")
+                    planned.append(("cf", x, units))
+                    x += (units[0].get("w") + 2.2) * 3 - 2.2 + 0.9 + 1.5
+                    continue
+                device = self.devices[entry]
+                if abs(device.get("l") - device.get("w")) > 1e-6:
                     sys.exit(f"shaper.py: {device.name} must be square (w = l)")
-                island = mim_array(self.cell, x, base, size, int(device.get("m", 1)), cap_columns(device, right - left), device.nodes[:2])
-                stubs += island.stubs
-                x, top = x + island.width + 1.5, max(top, base + island.height)
+                columns = cap_columns(device, right - left)
+                planned.append(("array", x, device))
+                x += columns * (device.get("w") + 1.0) - 1.0 + 0.6 + 1.5
             if x - 1.5 > right:
                 sys.exit(f"shaper.py: capacitor shelf {names} is {x - 1.5 - left:.1f} um wide, more than {right - left:.1f} um")
-            for k, (xs, ys, net, _) in enumerate(sorted(stubs, key=lambda stub: -stub[0])):
-                straps.append((xs, ys, net, y + 0.8 + k * STRAP_PITCH))
+
+            # terminals are known before the shelf is drawn: draw at a trial height first
+            trial = gdstk.Cell("trial")
+            stubs = []
+            for style, x, what in planned:
+                island = cf_array(trial, x, 0.0, what[0].get("w"), len(what), tuple(what[0].nodes[:2])) if style == "cf" else \
+                    mim_array(trial, x, 0.0, what.get("w"), int(what.get("m", 1)), cap_columns(what, right - left), what.nodes[:2])
+                stubs += island.stubs
+            levels, level = [], y + 0.8
+            for xs, _, net, _ in sorted(stubs, key=lambda stub: -stub[0]):
+                if xs < max(tracks.values()) + 1.0:
+                    sys.exit(f"shaper.py: a terminal of shelf {names} lies over the tracks; put its small capacitors to the right")
+                while any(abs(rail - level) < 0.6 and low < tracks[net] + 0.2 and high > tracks[net] - 0.2
+                          for rail, low, high, other in rails):
+                    level += 0.1
+                levels.append(level)
+                level += STRAP_PITCH
+            base = level + 0.4
+            top = base
+            for style, x, what in planned:
+                island = cf_array(self.cell, x, base, what[0].get("w"), len(what), tuple(what[0].nodes[:2])) if style == "cf" else \
+                    mim_array(self.cell, x, base, what.get("w"), int(what.get("m", 1)), cap_columns(what, right - left), what.nodes[:2])
+                top = max(top, base + island.height)
+            for (xs, ys, net, _), strap in zip(sorted(stubs, key=lambda stub: -stub[0]), levels):
+                straps.append((xs, ys + base, net, strap))
             y = top + 1.0
         return straps, y
 
@@ -508,7 +538,7 @@ class Layout:
                 if net in tracks:
                     low = min(low, tracks[net] - 0.2)
                     high = max(high, tracks[net] + 0.2)
-                    box(self.cell, VIA2, tracks[net] - 0.1, rail - 0.1, tracks[net] + 0.1, rail + 0.1)
+                    box(self.cell, VIA1, tracks[net] - 0.075, rail - 0.075, tracks[net] + 0.075, rail + 0.075)
                 box(self.cell, MET2, low, rail - 0.15, high, rail + 0.15)
             for x, y, net, _ in stubs:
                 rail = rails[net]
@@ -539,7 +569,7 @@ def main():
         placed += entry[1:]
         layout.group(entry[0], entry[1:])
     for shelf in CAPACITORS:
-        placed += [name for name in shelf if name != "cf"]
+        placed += [name for entry in shelf for name in (entry if isinstance(entry, tuple) else (entry,))]
     if missing := sorted(set(devices) - set(placed)):
         sys.exit(f"shaper.py: no place for {', '.join(missing)}; add them to the placement table")
     if twice := sorted({name for name in placed if placed.count(name) > 1}):
@@ -549,37 +579,49 @@ def main():
     trial = Layout(devices)
     trial.rows = layout.rows
     channels, _ = trial.draw(0.0)
-    straps, _ = trial.shelves(0.0, ROW_WIDTH)
     rows_of = {}
     for index, (stubs, rails) in enumerate(channels):
         for net in rails:
             rows_of.setdefault(net, set()).add(index)
-    for *_, net, y in straps:
-        rows_of.setdefault(net, set()).add(("strap", y))
+    for index, shelf in enumerate(CAPACITORS):
+        for entry in shelf:
+            for name in entry if isinstance(entry, tuple) else (entry,):
+                for net in devices[name].nodes[:2]:
+                    rows_of.setdefault(net, set()).add(("shelf", index))
     shared = ports + sorted(net for net, rows in rows_of.items() if len(rows) > 1 and net not in ports)
     tracks = {net: 0.6 + i * TRACK_PITCH for i, net in enumerate(shared)}
     band = 0.6 + len(shared) * TRACK_PITCH + 2.0
 
     channels, _ = layout.draw(band)
-    straps, _ = layout.shelves(band + 1.5, band + ROW_WIDTH)
+    crossings = []
+    for stubs, rails in channels:
+        for net, rail in rails.items():
+            if net in tracks:
+                crossings.append((rail, tracks[net] - 0.2, band, net))
+    straps, _ = layout.shelves(1.5, band + ROW_WIDTH, tracks, crossings)
     layout.route(channels, tracks)
     reach = {}
     for x, y, net, strap in straps:
+        track = tracks[net]
         box(layout.cell, MET4, x - 0.3, strap - 0.25, x + 0.3, y + 0.1)
-        box(layout.cell, MET4, tracks[net] - 0.3, strap - 0.25, x + 0.3, strap + 0.25)
-        box(layout.cell, VIA3, tracks[net] - 0.1, strap - 0.1, tracks[net] + 0.1, strap + 0.1)
+        box(layout.cell, MET4, track - 0.3, strap - 0.25, x + 0.3, strap + 0.25)
+        box(layout.cell, VIA3, track - 0.1, strap - 0.1, track + 0.1, strap + 0.1)
+        box(layout.cell, MET3, track - 0.3, strap - 0.25, track + 0.3, strap + 0.25)
+        box(layout.cell, VIA2, track - 0.1, strap - 0.1, track + 0.1, strap + 0.1)
+        box(layout.cell, MET2, track - 0.2, strap - 0.2, track + 0.2, strap + 0.2)
+        box(layout.cell, VIA1, track - 0.075, strap - 0.075, track + 0.075, strap + 0.075)
         reach.setdefault(net, []).append(strap)
     for net, x in tracks.items():
         ys = [rails[net] for _, rails in channels if net in rails] + reach.get(net, [])
         if not ys:
             sys.exit(f"shaper.py: port {net} reaches no device")
-        low, high = min(ys) - 0.25, max(ys) + 0.25
+        low, high = min(ys) - 0.3, max(ys) + 0.3
         if net in ports:
             low = min(low, 0.0)
-        box(layout.cell, MET3, x - 0.17, low, x + 0.17, high)
+        box(layout.cell, MET1, x - 0.13, low, x + 0.13, high)
         if net in ports:
-            box(layout.cell, MET3_PIN, x - 0.17, low, x + 0.17, low + 1.0)
-            layout.cell.add(gdstk.Label(net, (snap(x), snap(low + 0.5)), layer=MET3_LABEL[0], texttype=MET3_LABEL[1]))
+            box(layout.cell, MET1_PIN, x - 0.13, low, x + 0.13, low + 1.0)
+            layout.cell.add(gdstk.Label(net, (snap(x), snap(low + 0.5)), layer=MET1_LABEL[0], texttype=MET1_LABEL[1]))
 
     library = gdstk.Library("bogstripshaper", unit=1e-6, precision=1e-9)
     library.add(layout.cell)
