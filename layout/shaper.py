@@ -20,7 +20,7 @@ ROW_WIDTH = 92.0
 STRAP_PITCH = 1.0
 GROUP_GAP = 2.0
 TRACK_PITCH = 0.5
-RAIL_PITCH = 0.6
+RAIL_PITCH = 0.45
 RES_SEGMENT = 62.0
 
 # placement table: one entry a group, placed left to right and wrapped into rows
@@ -421,10 +421,10 @@ class Layout:
                 top = max(top, segment_top)
                 x += GROUP_GAP
             nets = sorted({stub[2] for stub in stubs}, key=lambda net: min(s[0] for s in stubs if s[2] == net))
-            base = y + top + 0.5
-            rails = {net: base + 0.4 + i * RAIL_PITCH for i, net in enumerate(nets)}
+            base = y + top + 0.3
+            rails = {net: base + 0.3 + i * RAIL_PITCH for i, net in enumerate(nets)}
             channels.append((stubs, rails))
-            y = base + 0.4 + len(nets) * RAIL_PITCH + 0.4 + 1.3
+            y = base + max(0.6 + (len(nets) - 1) * RAIL_PITCH, 1.3) + 1.3
         return channels, y
 
     def draw_segment(self, segment, x, y, stubs):
@@ -539,7 +539,7 @@ class Layout:
                     low = min(low, tracks[net] - 0.2)
                     high = max(high, tracks[net] + 0.2)
                     box(self.cell, VIA1, tracks[net] - 0.075, rail - 0.075, tracks[net] + 0.075, rail + 0.075)
-                box(self.cell, MET2, low, rail - 0.15, high, rail + 0.15)
+                box(self.cell, MET2, low, rail - 0.13, high, rail + 0.13)
             for x, y, net, _ in stubs:
                 rail = rails[net]
                 box(self.cell, MET1, x - 0.13, y - 0.1, x + 0.13, rail + 0.2)
