@@ -1,5 +1,4 @@
 import math
-import re
 import sys
 from pathlib import Path
 
@@ -182,7 +181,7 @@ def mos(cell, x, y, fingers, width, length, nets, kind):
         for yc in marks:
             box(cell, MCON, xc - 0.085, yc, xc + 0.085, yc + 0.17)
         box(cell, MET1, xc - 0.13, marks[0] - 0.06, xc + 0.13, marks[-1] + 0.23)
-        island.stubs.append((xc, marks[-1] + 0.23, source if c % 2 == 0 else drain, "m1"))
+        island.stubs.append((xc, marks[-1] + 0.23, source if c % 2 == 0 else drain))
     contact = columns[-1] + 0.45
     for f in range(fingers):
         box(cell, POLY, columns[f] + 0.145, y - 0.15, columns[f] + 0.145 + length, y + width + 0.45)
@@ -192,7 +191,7 @@ def mos(cell, x, y, fingers, width, length, nets, kind):
     box(cell, LI, contact - 0.165, y + width + 0.2, contact + 0.165, y + width + 0.37)
     box(cell, MCON, contact - 0.085, y + width + 0.2, contact + 0.085, y + width + 0.37)
     box(cell, MET1, contact - 0.13, y + width + 0.14, contact + 0.13, y + width + 0.43)
-    island.stubs.append((contact, y + width + 0.43, gate, "m1"))
+    island.stubs.append((contact, y + width + 0.43, gate))
     island.width = contact + 0.185 - x
     return island
 
@@ -229,14 +228,14 @@ def resistor(cell, x, y, width, lengths, nets):
         else:
             top = heads[i][1]
             box(cell, MET1, left + 0.05, top - 2.11, heads[i + 1][0] + width - 0.05, top - 1.66)
-    island.stubs.append((heads[0][0] + width / 2, heads[0][1] - 0.05, first, "m1"))
+    island.stubs.append((heads[0][0] + width / 2, heads[0][1] - 0.05, first))
     last, top = heads[-1]
     if count % 2 == 0:
-        island.stubs.append((last + width / 2, top - 0.05, second, "m1"))
+        island.stubs.append((last + width / 2, top - 0.05, second))
         island.width = last + width + 0.2 - x
     else:
         box(cell, MET1, last + 0.05, y + 0.05, last + width + 0.53, y + 0.5)
-        island.stubs.append((last + width + 0.4, y + 0.5, second, "m1"))
+        island.stubs.append((last + width + 0.4, y + 0.5, second))
         island.width = last + width + 0.53 - x
     return island
 
@@ -264,8 +263,8 @@ def mim_array(cell, x, y, size, count, columns, nets):
     box(cell, VIA3, x + width - 0.7, y + 0.3, x + width - 0.5, y + 0.5)
     box(cell, MET4, x + width - 0.9, y + 0.2, x + width - 0.3, y + 0.6)
     island = Island(width, height)
-    island.stubs.append((x + width - 0.6, y + 0.2, bottom_net, "m4"))
-    island.stubs.append((x + width - 2.0, y + 1.0, top_net, "m4"))
+    island.stubs.append((x + width - 0.6, y + 0.2, bottom_net))
+    island.stubs.append((x + width - 2.0, y + 1.0, top_net))
     return island
 
 
@@ -297,9 +296,9 @@ def cf_array(cell, x, y, size, count, nets):
     box(cell, MET4, left - gap / 2 - 0.3, low - 0.6, left + 0.8, low - 0.2)
     box(cell, MET4, left + size - 0.5, low + 0.2, left + size + gap / 2 + 0.3, low + 1.0)
     island = Island(3 * pitch - gap + 0.9, (count + 2) * pitch - gap + 0.9)
-    island.stubs.append((x + 0.45 + 2 * pitch + size - 1.0, y + 0.65, "vss", "m4"))
-    island.stubs.append((left - gap / 2, low - 0.2, bottom_net, "m4"))
-    island.stubs.append((left + size + gap / 2, low + 1.0, top_net, "m4"))
+    island.stubs.append((x + 0.45 + 2 * pitch + size - 1.0, y + 0.65, "vss"))
+    island.stubs.append((left - gap / 2, low - 0.2, bottom_net))
+    island.stubs.append((left + size + gap / 2, low + 1.0, top_net))
     return island
 
 
@@ -307,7 +306,7 @@ def cf_array(cell, x, y, size, count, nets):
 
 def islands_of(device, chunk):
     """Finger counts of a device's islands, at most chunk fingers each."""
-    fingers = int(device.get("nf", 1))
+    fingers = int(device.get("nf", 1) * device.get("m", 1))
     counts = [chunk] * (fingers // chunk) + ([fingers % chunk] if fingers % chunk else [])
     return [(device, count) for count in counts]
 
@@ -364,12 +363,12 @@ class Layout:
                 self.place(kind, second.nodes[3], b, dummies=True)
                 self.place(kind, first.nodes[3], a[half:], dummies=True)
         elif style == "array":
-            self.place(kind, "vss" if kind == "n" else "vdd", [(device, 1) for device in devices], dummies=True)
+            self.place(kind, "vss" if kind == "n" else "vdd", [piece for device in devices for piece in islands_of(device, 1)], dummies=True)
         elif style == "each":
             for device in devices:
-                self.place(kind, device.nodes[3], [(device, int(device.get("nf", 1)))])
+                self.place(kind, device.nodes[3], [(device, int(device.get("nf", 1) * device.get("m", 1)))])
         elif style == "resistors":
-            self.place("r", "vss", devices)
+            self.place("r", "vss", [device for device in devices for _ in range(int(device.get("m", 1)))])
         else:
             sys.exit(f"shaper.py: unknown placement style {style}")
 
@@ -472,7 +471,7 @@ class Layout:
         box(self.cell, MET1, left, y - 0.96, right, y - 0.70)
         if kind == "p":
             box(self.cell, NWELL, left - 0.3, y - 1.3, right + 0.3, y + height + 0.3)
-        stubs.append((left + 0.13, y - 0.70, net, "m1"))
+        stubs.append((left + 0.13, y - 0.70, net))
 
     def shelves(self, left, right, tracks, rails):
         """Capacitors in shelves over the devices and the tracks. Each terminal drops to a met4 strap in the gap
@@ -511,7 +510,7 @@ class Layout:
                     mim_array(trial, x, 0.0, what.get("w"), int(what.get("m", 1)), cap_columns(what, right - left), what.nodes[:2])
                 stubs += island.stubs
             levels, level = [], y + 0.8
-            for xs, _, net, _ in sorted(stubs, key=lambda stub: -stub[0]):
+            for xs, _, net in sorted(stubs, key=lambda stub: -stub[0]):
                 if xs < max(tracks.values()) + 1.0:
                     sys.exit(f"shaper.py: a terminal of shelf {names} lies over the tracks; put its small capacitors to the right")
                 while any(abs(rail - level) < 0.6 and low < tracks[net] + 0.2 and high > tracks[net] - 0.2
@@ -525,7 +524,7 @@ class Layout:
                 island = cf_array(self.cell, x, base, what[0].get("w"), len(what), tuple(what[0].nodes[:2])) if style == "cf" else \
                     mim_array(self.cell, x, base, what.get("w"), int(what.get("m", 1)), cap_columns(what, right - left), what.nodes[:2])
                 top = max(top, base + island.height)
-            for (xs, ys, net, _), strap in zip(sorted(stubs, key=lambda stub: -stub[0]), levels):
+            for (xs, ys, net), strap in zip(sorted(stubs, key=lambda stub: -stub[0]), levels):
                 straps.append((xs, ys + base, net, strap))
             y = top + 1.0
         return straps, y
@@ -540,7 +539,7 @@ class Layout:
                     high = max(high, tracks[net] + 0.2)
                     box(self.cell, VIA1, tracks[net] - 0.075, rail - 0.075, tracks[net] + 0.075, rail + 0.075)
                 box(self.cell, MET2, low, rail - 0.13, high, rail + 0.13)
-            for x, y, net, _ in stubs:
+            for x, y, net in stubs:
                 rail = rails[net]
                 box(self.cell, MET1, x - 0.13, y - 0.1, x + 0.13, rail + 0.2)
                 box(self.cell, VIA1, x - 0.075, rail - 0.075, x + 0.075, rail + 0.075)
