@@ -75,9 +75,9 @@ PLACEMENT = [
     ("resistors", "XRG1", "XRG2"),
     ("pair", "XMG5", "XMG6"),
     ("each", "XMG3", "XMG4"),
-    # stage 1 and replica resistors
-    ("resistors", "XRS3", "XRS4", "XRR3", "XRR4", "XRSZ", "XRRZ"),
-    ("resistors", "XRS", "XRDT", "XRDB", "XRRT", "XRRB"),
+    # stage 1 and replica resistors, the long ones in one tall row
+    ("resistors", "XRSZ", "XRRZ"),
+    ("resistors", "XRS3", "XRS4", "XRR3", "XRR4", "XRS", "XRDT", "XRDB", "XRRT", "XRRB"),
 ]
 
 # capacitor shelves over the devices, bottom first, left to right; a tuple is the pole-zero array of cf units
@@ -373,7 +373,8 @@ class Layout:
             sys.exit(f"shaper.py: unknown placement style {style}")
 
     def place(self, kind, body, pieces, dummies=False):
-        """Fill the current row with pieces and go on in new rows; a single wide transistor is cut to fill a row."""
+        """Fill the current row with pieces and go on in new rows; a single wide transistor is cut to fill a row.
+        Resistors that do not all fit start a row of their own, because a long one sets the row's height."""
         pieces = list(pieces)
         while pieces:
             row = self.rows[-1]
@@ -386,6 +387,8 @@ class Layout:
                 taken.append(piece)
                 width += self.estimate(kind, piece)
             rest = pieces[len(taken):]
+            if rest and kind == "r" and row["used"]:
+                taken = []
             if not taken and kind in "np":
                 device, fingers = pieces[0]
                 fit = int((room - width - 1.2) / (device.get("l") + 0.29))
