@@ -22,7 +22,7 @@ TRACK_PITCH = 0.5
 RAIL_PITCH = 0.45
 RES_SEGMENT = 62.0
 
-# placement table: one entry a group, placed left to right and wrapped into rows
+# placement table, one group an entry, placed left to right and wrapped into rows
 PLACEMENT = [
     # pole-zero copies, stage 1 and its replica
     ("array", "XMPZ1", "XMPZ2", "XMPZ3", "XMPZ4", "XMPZ5"),
@@ -80,7 +80,7 @@ PLACEMENT = [
     ("resistors", "XRS3", "XRS4", "XRR3", "XRR4", "XRS", "XRDT", "XRDB", "XRRT", "XRRB"),
 ]
 
-# capacitor shelves over the devices, bottom first, left to right; a tuple is the pole-zero array of cf units
+# capacitor shelves over the devices, bottom first and left to right. A tuple is the pole-zero array of cf units.
 CAPACITORS = [
     ("XC1",),
     ("XC2",),
@@ -162,7 +162,7 @@ def cuts(start, end, size, pitch):
 # devices
 
 def mos(cell, x, y, fingers, width, length, nets, kind):
-    """Fingers share diffusion, sources on even columns. Returns the island with its stubs."""
+    """Fingers share diffusion, with sources on the even columns and the gate contact at the right end."""
     drain, gate, source = nets
     pitch = length + 0.29
     columns = [x + 0.145 + c * pitch for c in range(fingers + 1)]
@@ -331,7 +331,7 @@ class Layout:
         self.rows.append({"segments": [], "used": 0.0})
 
     def segment(self, kind, body, pieces, dummies=False):
-        """pieces: (device, fingers) for transistors, devices for resistors and capacitors, in drawing order."""
+        """Pieces are (device, fingers) for transistors and devices for resistors, in drawing order."""
         row = self.rows[-1]
         row["segments"].append({"kind": kind, "body": body, "pieces": list(pieces), "dummies": dummies})
 
@@ -505,7 +505,7 @@ class Layout:
             if x - 1.5 > right:
                 sys.exit(f"shaper.py: capacitor shelf {names} is {x - 1.5 - left:.1f} um wide, more than {right - left:.1f} um")
 
-            # terminals are known before the shelf is drawn: draw at a trial height first
+            # the straps set the shelf's height, so the terminals come from a trial drawing at zero
             trial = gdstk.Cell("trial")
             stubs = []
             for style, x, what in planned:
