@@ -353,6 +353,11 @@ class Layout:
             first, second = devices
             chunk = 1 if first.get("nf", 1) == 1 and second.get("nf", 1) == 1 else 2
             a, b = islands_of(first, chunk), islands_of(second, chunk)
+            parts = [a + b] if style == "pair" else [a[:1], a[1:], b]
+            width = sum(1.2 + self.estimate(kind, part[0]) * (len(part) + 2) + GROUP_GAP for part in parts)
+            row = self.rows[-1]
+            if row["used"] and row["used"] + GROUP_GAP + width > ROW_WIDTH >= width:
+                self.start_row()
             if style == "pair":
                 if first.nodes[3] != second.nodes[3]:
                     sys.exit(f"shaper.py: {first.name} and {second.name} differ in body and cannot share a well")
