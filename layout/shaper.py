@@ -353,7 +353,8 @@ class Layout:
             first, second = devices
             chunk = 1 if first.get("nf", 1) == 1 and second.get("nf", 1) == 1 else 2
             a, b = islands_of(first, chunk), islands_of(second, chunk)
-            parts = [a + b] if style == "pair" else [a[:1], a[1:], b]
+            half = (len(a) + 1) // 2
+            parts = [a + b] if style == "pair" else [a[:half], b, a[half:]]
             width = sum(1.2 + self.estimate(kind, part[0]) * (len(part) + 2) + GROUP_GAP for part in parts)
             row = self.rows[-1]
             if row["used"] and row["used"] + GROUP_GAP + width > ROW_WIDTH >= width:
@@ -363,7 +364,6 @@ class Layout:
                     sys.exit(f"shaper.py: {first.name} and {second.name} differ in body and cannot share a well")
                 self.place(kind, first.nodes[3], interleave(a, b), dummies=True)
             else:
-                half = (len(a) + 1) // 2
                 self.place(kind, first.nodes[3], a[:half], dummies=True)
                 self.place(kind, second.nodes[3], b, dummies=True)
                 self.place(kind, first.nodes[3], a[half:], dummies=True)
@@ -414,6 +414,7 @@ class Layout:
             device, fingers = piece
             return 0.29 + fingers * (device.get("l") + 0.29) + 0.45 + 0.185 + 0.27
         return len(segments(piece)) * (piece.get("w") + 1.3) + 0.6
+
     # drawing
 
     def draw(self, origin):
