@@ -2,11 +2,11 @@
 .subckt shaper vdd vss csa vrep vgf vcm ibn ibq bq2
 
 * pole-zero network
-XCPZ1 csa sum sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99 $ copy of the csa's cf
-XCPZ2 csa sum sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99 $ copy of the csa's cf
-XCPZ3 csa sum sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99 $ copy of the csa's cf
-XCPZ4 csa sum sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99 $ copy of the csa's cf
-XCPZ5 csa sum sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99 $ copy of the csa's cf
+XCPZ1 sum csa sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99 $ copy of the csa's cf, top plate on the summing node
+XCPZ2 sum csa sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99 $ copy of the csa's cf, top plate on the summing node
+XCPZ3 sum csa sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99 $ copy of the csa's cf, top plate on the summing node
+XCPZ4 sum csa sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99 $ copy of the csa's cf, top plate on the summing node
+XCPZ5 sum csa sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99 $ copy of the csa's cf, top plate on the summing node
 XMPZ1 csa vgf sum vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ copy of the csa's mf
 XMPZ2 csa vgf sum vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ copy of the csa's mf
 XMPZ3 csa vgf sum vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ copy of the csa's mf
