@@ -38,7 +38,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
-	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: pytest signoff
 
