@@ -2,94 +2,142 @@
 .subckt csa vdd vss in out vrep vgf ibn ibp
 
 * input and folding
-XM1 drain1 in vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.25 m=600 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ gm/id 15, 2.0 ma for 30 ms, area for 1/f
-XMC fold vbpc drain1 vdd sky130_fd_pr__pfet_01v8 w=5 l=0.25 m=150 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ gm/id 11.5, cascode for a0
-XM2 fold vbf tail2 vss sky130_fd_pr__nfet_01v8 w=5 l=2 m=379 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ gm/id 14, low vdsat on top of rs2
-XRS2 tail2 vss vss sky130_fd_pr__res_high_po w=5 l=3.41 m=4 $ 76 ohm, 4kT I/0.16 v instead of 4kT 2.2 gm
-XM3 out vbc fold vss sky130_fd_pr__nfet_01v8 w=5 l=1 m=24 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ gm/id 17.5, low vdsat for the return edge
-XM4 out vbp4 load vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 m=26 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ gm/id 14, load cascode
-XM5 load vbpf vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 m=10 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ gm/id 8, 0.1 ma load
+XM1 drain1 in vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.25 m=600 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMC fold vbpc drain1 vdd sky130_fd_pr__pfet_01v8 w=5 l=0.25 m=150 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM2 fold vbf tail2 vss sky130_fd_pr__nfet_01v8 w=5 l=2 m=576 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XRS2 tail2 vss vss sky130_fd_pr__res_high_po w=5 l=13.95 m=4
+XM3 high vbc fold vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.6 m=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM4 high vbp4 load vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 m=57 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM5 load vbpf vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 m=115 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XCO high vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+
+* level shifter
+XSF vdd high shift vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.6 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRSH shift out vss sky130_fd_pr__res_high_po w=1 l=112.565
+XCFF high out sky130_fd_pr__cap_mim_m3_1 w=99.85 l=99.85
+XSK out vsh tailsk vss sky130_fd_pr__nfet_01v8 w=2.1 l=2 m=4 ad=0.609 as=0.609 pd=4.78 ps=4.78
+XRSD tailsk vss vss sky130_fd_pr__res_high_po w=1 l=29.57
+
+* shift servo
+XQF vdd vtop qshift vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.6 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRQ1 qshift q1 vss sky130_fd_pr__res_high_po w=1 l=112.565
+XRQ2 q1 q2 vss sky130_fd_pr__res_high_po w=1 l=112.565
+XRQ3 q2 q3 vss sky130_fd_pr__res_high_po w=1 l=112.565
+XRQ4 q3 qout vss sky130_fd_pr__res_high_po w=1 l=112.565
+XQK qout vsh qtail1 vss sky130_fd_pr__nfet_01v8 w=2.1 l=2 ad=0.609 as=0.609 pd=4.78 ps=4.78
+XRQK1 qtail1 qtail2 vss sky130_fd_pr__res_high_po w=1 l=29.57
+XRQK2 qtail2 qtail3 vss sky130_fd_pr__res_high_po w=1 l=29.57
+XRQK3 qtail3 qtail4 vss sky130_fd_pr__res_high_po w=1 l=29.57
+XRQK4 qtail4 vss vss sky130_fd_pr__res_high_po w=1 l=29.57
+XE1 diode vrep tailserv vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XE2 servo qout tailserv vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XE3 diode diode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.75 l=4 ad=1.667 as=1.667 pd=12.08 ps=12.08
+XE4 servo diode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.75 l=4 ad=1.667 as=1.667 pd=12.08 ps=12.08
+XET tailserv tb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XCE vdd servo sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56
+XPE vsh servo srcpe vdd sky130_fd_pr__pfet_01v8_lvt w=5.75 l=1 m=4 ad=1.667 as=1.667 pd=12.08 ps=12.08
+XRPE vdd srcpe vss sky130_fd_pr__res_high_po w=1 l=75.68
+XND vsh vsh tailnd vss sky130_fd_pr__nfet_01v8 w=2.1 l=2 ad=0.609 as=0.609 pd=4.78 ps=4.78
+XRND tailnd vss vss sky130_fd_pr__res_high_po w=1 l=121.52
+
+* references from vdd
+XRT0 vdd vtrip vss sky130_fd_pr__res_high_po w=1 l=107.955
+XRT1 vtrip vtop vss sky130_fd_pr__res_high_po w=1 l=83.365
+XRT2 vtop fref vss sky130_fd_pr__res_high_po w=1 l=137.155
+XRT3 fref vss vss sky130_fd_pr__res_high_po w=1 l=220.325
+XCT vtop vss sky130_fd_pr__cap_mim_m3_1 w=31.475 l=31.475
 
 * feedback
-XCF in out sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99 $ 400 ff, 2.5 mv/fc
-XCO out vss sky130_fd_pr__cap_mim_m3_1 w=16.435 l=16.435 $ 0.55 pf load, margin at 2 pf input and fast_hot
-XMF out vgf in vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ fixed, 5 mohm near threshold
+XCF in out sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XMF out vgf in vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * bias inputs
-XMBN ibn ibn tailbn vss sky130_fd_pr__nfet_01v8 w=9.025 l=2 ad=2.617 as=2.617 pd=18.63 ps=18.63 $ folding density at 10 ua
-XRBN tailbn vss vss sky130_fd_pr__res_high_po w=1 l=48.015 $ 210 times rs2
-XMBP ibp ibp vdd vdd sky130_fd_pr__pfet_01v8 w=5.045 l=1 ad=1.463 as=1.463 pd=10.67 ps=10.67 $ load density at 10 ua
+XMBN ibn ibn tailbn vss sky130_fd_pr__nfet_01v8 w=13.715 l=2 ad=3.977 as=3.977 pd=28.01 ps=28.01
+XRBN tailbn vss vss sky130_fd_pr__res_high_po w=1 l=158.675
+XMBP ibp ibp vdd vdd sky130_fd_pr__pfet_01v8 w=5.75 l=1 m=10 ad=1.667 as=1.667 pd=12.08 ps=12.08
 
 * folding gate filter
-XRN1 ibn filtn1 vss sky130_fd_pr__res_high_po w=0.35 l=500.805 $ 0.5 mohm each, 20 us with cn
+XRN1 ibn filtn1 vss sky130_fd_pr__res_high_po w=0.35 l=500.805
 XRN2 filtn1 filtn2 vss sky130_fd_pr__res_high_po w=0.35 l=500.805
 XRN3 filtn2 filtn3 vss sky130_fd_pr__res_high_po w=0.35 l=500.805
 XRN4 filtn3 vbf vss sky130_fd_pr__res_high_po w=0.35 l=500.805
-XCN vbf vss sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56 $ 10 pf
+XCN vbf vss sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56
 
 * load gate filter
-XRP1 ibp vdd filtp1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ about 1 mohm a chain
+XRP1 ibp vdd filtp1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XRP2 filtp1 vdd filtp2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XRP3 filtp2 vdd filtp3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XRP4 filtp3 vdd filtp4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XRP5 filtp4 vdd filtp5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XRP6 filtp5 vdd vbpf vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XCP vdd vbpf sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85 $ 5 pf
+XCP vdd vbpf sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
 
 * cascode gates
-XSC dbc vbpf vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=1 ad=0.731 as=0.731 pd=5.62 ps=5.62 $ 5 ua leg
-XDC dbc dbc vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=4 ad=0.217 as=0.217 pd=2.08 ps=2.08 $ fold 0.34 v at slow_cold
-XS4 vbp4 vbf tails4 vss sky130_fd_pr__nfet_01v8 w=4.51 l=2 ad=1.308 as=1.308 pd=9.60 ps=9.60 $ 5 ua leg
-XRS4 tails4 vss vss sky130_fd_pr__res_high_po w=1 l=97.195 $ 420 times rs2
-XD4 vbp4 vbp4 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ load drain 0.4 v below vdd
-XSPC dbpc vbf tailspc vss sky130_fd_pr__nfet_01v8 w=4.51 l=2 ad=1.308 as=1.308 pd=9.60 ps=9.60 $ 5 ua leg
-XRSPC tailspc vss vss sky130_fd_pr__res_high_po w=1 l=97.195 $ 420 times rs2
-XDPC dbpc dbpc vdd vdd sky130_fd_pr__pfet_01v8 w=5.6 l=4 ad=1.624 as=1.624 pd=11.78 ps=11.78 $ input drain 0.3 v below vdd
+XSC dbc vbpf vdd vdd sky130_fd_pr__pfet_01v8 w=5.75 l=1 m=5 ad=1.667 as=1.667 pd=12.08 ps=12.08
+XDC dbc dbc fref vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.6 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XS4 vbp4 vbf tails4 vss sky130_fd_pr__nfet_01v8 w=6.86 l=2 ad=1.989 as=1.989 pd=14.30 ps=14.30
+XRS4 tails4 vss vss sky130_fd_pr__res_high_po w=1 l=318.515
+XD4 vbp4 vbp4 vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=4 ad=2.61 as=2.61 pd=18.58 ps=18.58
+XSPC dbpc vbf tailspc vss sky130_fd_pr__nfet_01v8 w=6.86 l=2 ad=1.989 as=1.989 pd=14.30 ps=14.30
+XRSPC tailspc vss vss sky130_fd_pr__res_high_po w=1 l=318.515
+XDPC dbpc dbpc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * cascode gate filters
-XRB1 dbc filtb1 vss sky130_fd_pr__res_high_po w=0.35 l=500.805 $ 0.5 mohm each, 20 us with cc
+XRB1 dbc filtb1 vss sky130_fd_pr__res_high_po w=0.35 l=500.805
 XRB2 filtb1 filtb2 vss sky130_fd_pr__res_high_po w=0.35 l=500.805
 XRB3 filtb2 filtb3 vss sky130_fd_pr__res_high_po w=0.35 l=500.805
 XRB4 filtb3 vbc vss sky130_fd_pr__res_high_po w=0.35 l=500.805
-XCC vbc vss sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56 $ 10 pf, holds vbc against the out step through m3
+XCC vbc vss sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56
 XRPC1 dbpc vdd filtpc1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XRPC2 filtpc1 vdd filtpc2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XRPC3 filtpc2 vdd filtpc3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XRPC4 filtpc3 vdd filtpc4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XRPC5 filtpc4 vdd filtpc5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XRPC6 filtpc5 vdd vbpc vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XCPC vdd vbpc sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57 $ 4 pf
+XCPC vdd vbpc sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
 
-* replica at one fiftieth
-XR1 rdrain1 vrep vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.25 m=12 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one fiftieth of m1
-XRC rfold vbpc rdrain1 vdd sky130_fd_pr__pfet_01v8 w=5 l=0.25 m=3 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XR2 rfold vbf rtail2 vss sky130_fd_pr__nfet_01v8 w=37.9 l=2 ad=10.991 as=10.991 pd=76.38 ps=76.38
-XRR2 rtail2 vss vss sky130_fd_pr__res_high_po w=1 l=10.54
-XR3 vrep vbc rfold vss sky130_fd_pr__nfet_01v8 w=2.4 l=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
-XR4 vrep vbp4 rload vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.5 ad=0.754 as=0.754 pd=5.78 ps=5.78
-XR5 rload vbpf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCR vrep vss sky130_fd_pr__cap_mim_m3_1 w=31.475 l=31.475 $ 2 pf
+* replica of the input level at one hundredth
+XR1 rdrain1 vrep vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.25 m=6 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XRC rfold vbpc rdrain1 vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XR2 rfold vbf rtail2 vss sky130_fd_pr__nfet_01v8 w=28.8 l=2 ad=8.352 as=8.352 pd=58.18 ps=58.18
+XRR2 rtail2 vss vss sky130_fd_pr__res_high_po w=1 l=74.94
+XR3 rhigh vbc rfold vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XR4 rhigh vbp4 rload vdd sky130_fd_pr__pfet_01v8 w=2.87 l=0.5 ad=0.832 as=0.832 pd=6.32 ps=6.32
+XR5 rload vbpf vdd vdd sky130_fd_pr__pfet_01v8 w=5.75 l=1 ad=1.667 as=1.667 pd=12.08 ps=12.08
+XRSF vdd rhigh rshift vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.6 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRRS1 rshift rs1 vss sky130_fd_pr__res_high_po w=1 l=112.565
+XRRS2 rs1 rs2 vss sky130_fd_pr__res_high_po w=1 l=112.565
+XRRS3 rs2 rs3 vss sky130_fd_pr__res_high_po w=1 l=112.565
+XRRS4 rs3 vrep vss sky130_fd_pr__res_high_po w=1 l=112.565
+XRSK vrep vsh rsink1 vss sky130_fd_pr__nfet_01v8 w=2.1 l=2 ad=0.609 as=0.609 pd=4.78 ps=4.78
+XRRK1 rsink1 rsink2 vss sky130_fd_pr__res_high_po w=1 l=29.57
+XRRK2 rsink2 rsink3 vss sky130_fd_pr__res_high_po w=1 l=29.57
+XRRK3 rsink3 rsink4 vss sky130_fd_pr__res_high_po w=1 l=29.57
+XRRK4 rsink4 vss vss sky130_fd_pr__res_high_po w=1 l=29.57
+XCRF rhigh vrep sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56
+XCRH rhigh vss sky130_fd_pr__cap_mim_m3_1 w=31.475 l=31.475
 
 * feedback gate
-XSF1 fsrc1 vbpf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 70 na, five in series
-XSF2 fsrc2 vbpf fsrc1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XSF3 fsrc3 vbpf fsrc2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XSF4 fsrc4 vbpf fsrc3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XSF5 vgf vbpf fsrc4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XDF vgf vgf vrep vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 m=10 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ ten copies of mf at 7 na
+XSF1 vgf vbpf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XDF vgf vgf vrep vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 m=10 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * overload discharge
-XT1 dm out tailt vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ narrow and long, 0.2 v offset against xt2
-XT2 vdd vrep tailt vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 600 times the w/l of xt1
-XTT tailt vbf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ detector tail
-XTD dm dm vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ mirror diode
-XTM vgx dm vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ pulls vgx up
-XTS vgx vbf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds vgx low at rest
-XMD out vgx in vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ off at rest, discharges cf above 80 fc
+XTP tb vbpf vdd vdd sky130_fd_pr__pfet_01v8 w=5.75 l=1 ad=1.667 as=1.667 pd=12.08 ps=12.08
+XTB tb tb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XT1 dm high tailt vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XT2 vdd vtrip tailt vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTT tailt tb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XTD dm dm vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XTM trip dm vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XTS trip tb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XNG pull trip vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPH pull pull vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPD in pull vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * wire estimate
 Cw_in in vss 50f
 Cw_out out vss 20f
+Cw_high high vss 20f
 Cw_fold fold vss 10f
 Cw_rep vrep vss 10f
 Cw_vgf vgf vss 5f
