@@ -3,10 +3,10 @@
 
 * input and folding
 XM1 drain1 in vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.25 m=600 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMC fold vbpc drain1 vdd sky130_fd_pr__pfet_01v8 w=5 l=0.25 m=150 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XM2 fold vbf tail2 vss sky130_fd_pr__nfet_01v8 w=5 l=2 m=576 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XRS2 tail2 vss vss sky130_fd_pr__res_high_po w=5 l=13.95 m=4
-XM3 high vbc fold vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.6 m=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMC fold vbpc drain1 vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 m=150 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM2 fold vbf tail2 vss sky130_fd_pr__nfet_01v8 w=5 l=1 m=1296 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XRS2 tail2 vss vss sky130_fd_pr__res_high_po w=5 l=16.3 m=4
+XM3 high vbc fold vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9 m=12 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XM4 high vbp4 load vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 m=57 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XM5 load vbpf vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 m=115 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XCO high vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
@@ -52,8 +52,8 @@ XCF in out sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
 XMF out vgf in vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * bias inputs
-XMBN ibn ibn tailbn vss sky130_fd_pr__nfet_01v8 w=13.715 l=2 ad=3.977 as=3.977 pd=28.01 ps=28.01
-XRBN tailbn vss vss sky130_fd_pr__res_high_po w=1 l=158.675
+XMBN ibn ibn tailbn vss sky130_fd_pr__nfet_01v8 w=30.855 l=1 ad=8.948 as=8.948 pd=62.29 ps=62.29
+XRBN tailbn vss vss sky130_fd_pr__res_high_po w=1 l=183.265
 XMBP ibp ibp vdd vdd sky130_fd_pr__pfet_01v8 w=5.75 l=1 m=10 ad=1.667 as=1.667 pd=12.08 ps=12.08
 
 * folding gate filter
@@ -74,12 +74,12 @@ XCP vdd vbpf sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
 
 * cascode gates
 XSC dbc vbpf vdd vdd sky130_fd_pr__pfet_01v8 w=5.75 l=1 m=5 ad=1.667 as=1.667 pd=12.08 ps=12.08
-XDC dbc dbc fref vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.6 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XS4 vbp4 vbf tails4 vss sky130_fd_pr__nfet_01v8 w=6.86 l=2 ad=1.989 as=1.989 pd=14.30 ps=14.30
-XRS4 tails4 vss vss sky130_fd_pr__res_high_po w=1 l=318.515
+XDC dbc dbc fref vss sky130_fd_pr__nfet_03v3_nvt w=6 l=0.9 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XS4 vbp4 vbf tails4 vss sky130_fd_pr__nfet_01v8 w=15.43 l=1 ad=4.475 as=4.475 pd=31.44 ps=31.44
+XRS4 tails4 vss vss sky130_fd_pr__res_high_po w=1 l=367.695
 XD4 vbp4 vbp4 vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=4 ad=2.61 as=2.61 pd=18.58 ps=18.58
-XSPC dbpc vbf tailspc vss sky130_fd_pr__nfet_01v8 w=6.86 l=2 ad=1.989 as=1.989 pd=14.30 ps=14.30
-XRSPC tailspc vss vss sky130_fd_pr__res_high_po w=1 l=318.515
+XSPC dbpc vbf tailspc vss sky130_fd_pr__nfet_01v8 w=15.43 l=1 ad=4.475 as=4.475 pd=31.44 ps=31.44
+XRSPC tailspc vss vss sky130_fd_pr__res_high_po w=1 l=367.695
 XDPC dbpc dbpc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * cascode gate filters
@@ -98,10 +98,10 @@ XCPC vdd vbpc sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
 
 * replica of the input level at one hundredth
 XR1 rdrain1 vrep vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.25 m=6 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XRC rfold vbpc rdrain1 vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=2.175 as=2.175 pd=15.58 ps=15.58
-XR2 rfold vbf rtail2 vss sky130_fd_pr__nfet_01v8 w=28.8 l=2 ad=8.352 as=8.352 pd=58.18 ps=58.18
-XRR2 rtail2 vss vss sky130_fd_pr__res_high_po w=1 l=74.94
-XR3 rhigh vbc rfold vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRC rfold vbpc rdrain1 vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.5 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XR2 rfold vbf rtail2 vss sky130_fd_pr__nfet_01v8 w=64.8 l=1 ad=18.792 as=18.792 pd=130.18 ps=130.18
+XRR2 rtail2 vss vss sky130_fd_pr__res_high_po w=1 l=86.745
+XR3 rhigh vbc rfold vss sky130_fd_pr__nfet_03v3_nvt w=1.5 l=0.9 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XR4 rhigh vbp4 rload vdd sky130_fd_pr__pfet_01v8 w=2.87 l=0.5 ad=0.832 as=0.832 pd=6.32 ps=6.32
 XR5 rload vbpf vdd vdd sky130_fd_pr__pfet_01v8 w=5.75 l=1 ad=1.667 as=1.667 pd=12.08 ps=12.08
 XRSF vdd rhigh rshift vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.6 ad=1.16 as=1.16 pd=8.58 ps=8.58
