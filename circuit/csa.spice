@@ -41,10 +41,9 @@ XND vsh vsh tailnd vss sky130_fd_pr__nfet_01v8 w=2.1 l=2 ad=0.609 as=0.609 pd=4.
 XRND tailnd vss vss sky130_fd_pr__res_high_po w=1 l=121.52
 
 * references from vdd
-XRT0 vdd vtrip vss sky130_fd_pr__res_high_po w=1 l=107.955
-XRT1 vtrip vtop vss sky130_fd_pr__res_high_po w=1 l=83.365
-XRT2 vtop fref vss sky130_fd_pr__res_high_po w=1 l=137.155
-XRT3 fref vss vss sky130_fd_pr__res_high_po w=1 l=220.325
+XRT1 vdd vtop vss sky130_fd_pr__res_high_po w=1 l=212.835
+XRT2 vtop fref vss sky130_fd_pr__res_high_po w=1 l=142.075
+XRT3 fref vss vss sky130_fd_pr__res_high_po w=1 l=204.78
 XCT vtop vss sky130_fd_pr__cap_mim_m3_1 w=31.475 l=31.475
 
 * feedback
@@ -80,7 +79,7 @@ XRS4 tails4 vss vss sky130_fd_pr__res_high_po w=1 l=367.695
 XD4 vbp4 vbp4 vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=4 ad=2.61 as=2.61 pd=18.58 ps=18.58
 XSPC dbpc vbf tailspc vss sky130_fd_pr__nfet_01v8 w=15.43 l=1 ad=4.475 as=4.475 pd=31.44 ps=31.44
 XRSPC tailspc vss vss sky130_fd_pr__res_high_po w=1 l=367.695
-XDPC dbpc dbpc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XDPC dbpc dbpc vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=4 ad=0.203 as=0.203 pd=1.98 ps=1.98
 
 * cascode gate filters
 XRB1 dbc filtb1 vss sky130_fd_pr__res_high_po w=0.35 l=500.805
@@ -124,11 +123,13 @@ XDF vgf vgf vrep vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 m=10 ad=0.122 as=0.122 p
 * overload discharge
 XTP tb vbpf vdd vdd sky130_fd_pr__pfet_01v8 w=5.75 l=1 ad=1.667 as=1.667 pd=12.08 ps=12.08
 XTB tb tb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XT1 dm high tailt vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XT2 vdd vtrip tailt vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTR plus vbpf vdd vdd sky130_fd_pr__pfet_01v8 w=5.75 l=1 ad=1.667 as=1.667 pd=12.08 ps=12.08
+XRTR plus vrep vss sky130_fd_pr__res_high_po w=0.35 l=249.925
+XT1 dm out tailt vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XT2 vdd plus tailt vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XTT tailt tb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XTD dm dm vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XTM trip dm vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XTD dm dm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTM trip dm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XTS trip tb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XNG pull trip vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XPH pull pull vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
