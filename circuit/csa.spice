@@ -9,7 +9,7 @@ XRS2 tail2 vss vss sky130_fd_pr__res_high_po w=5 l=16.3 m=4
 XM3 high vbc fold vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9 m=12 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XM4 high vbp4 load vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 m=57 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XM5 load vbpf vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 m=115 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XCO high vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+XCO high vss sky130_fd_pr__cap_mim_m3_1 w=27.235 l=27.235
 
 * level shifter
 XSF vdd high shift vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.6 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -41,7 +41,8 @@ XND vsh vsh tailnd vss sky130_fd_pr__nfet_01v8 w=2.1 l=2 ad=0.609 as=0.609 pd=4.
 XRND tailnd vss vss sky130_fd_pr__res_high_po w=1 l=121.52
 
 * references from vdd
-XRT1 vdd vtop vss sky130_fd_pr__res_high_po w=1 l=212.835
+XRT0 vdd vtrip vss sky130_fd_pr__res_high_po w=1 l=104.275
+XRT1 vtrip vtop vss sky130_fd_pr__res_high_po w=1 l=108.545
 XRT2 vtop fref vss sky130_fd_pr__res_high_po w=1 l=142.075
 XRT3 fref vss vss sky130_fd_pr__res_high_po w=1 l=204.78
 XCT vtop vss sky130_fd_pr__cap_mim_m3_1 w=31.475 l=31.475
@@ -113,6 +114,7 @@ XRRK1 rsink1 rsink2 vss sky130_fd_pr__res_high_po w=1 l=29.57
 XRRK2 rsink2 rsink3 vss sky130_fd_pr__res_high_po w=1 l=29.57
 XRRK3 rsink3 rsink4 vss sky130_fd_pr__res_high_po w=1 l=29.57
 XRRK4 rsink4 vss vss sky130_fd_pr__res_high_po w=1 l=29.57
+XRS0 vrep tb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XCRF rhigh vrep sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56
 XCRH rhigh vss sky130_fd_pr__cap_mim_m3_1 w=31.475 l=31.475
 
@@ -123,8 +125,16 @@ XDF vgf vgf vrep vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 m=10 ad=0.122 as=0.122 p
 * overload discharge
 XTP tb vbpf vdd vdd sky130_fd_pr__pfet_01v8 w=5.75 l=1 ad=1.667 as=1.667 pd=12.08 ps=12.08
 XTB tb tb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XTR plus vbpf vdd vdd sky130_fd_pr__pfet_01v8 w=5.75 l=1 ad=1.667 as=1.667 pd=12.08 ps=12.08
-XRTR plus vrep vss sky130_fd_pr__res_high_po w=0.35 l=249.925
+XPF vdd vtrip pshift vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.6 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRU1 pshift u1 vss sky130_fd_pr__res_high_po w=1 l=112.565
+XRU2 u1 u2 vss sky130_fd_pr__res_high_po w=1 l=112.565
+XRU3 u2 u3 vss sky130_fd_pr__res_high_po w=1 l=112.565
+XRU4 u3 plus vss sky130_fd_pr__res_high_po w=1 l=112.565
+XPK plus vsh ptail1 vss sky130_fd_pr__nfet_01v8 w=2.1 l=2 ad=0.609 as=0.609 pd=4.78 ps=4.78
+XRUK1 ptail1 ptail2 vss sky130_fd_pr__res_high_po w=1 l=29.57
+XRUK2 ptail2 ptail3 vss sky130_fd_pr__res_high_po w=1 l=29.57
+XRUK3 ptail3 ptail4 vss sky130_fd_pr__res_high_po w=1 l=29.57
+XRUK4 ptail4 vss vss sky130_fd_pr__res_high_po w=1 l=29.57
 XT1 dm out tailt vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XT2 vdd plus tailt vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XTT tailt tb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
