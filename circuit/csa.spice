@@ -9,7 +9,7 @@ XRS2 tail2 vss vss sky130_fd_pr__res_high_po w=5 l=16.3 m=4 $ 286 ohm, 0.6 v deg
 XM3 high vbc fold vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9 m=12 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ native, gate 0.2 v above the folding node
 XM4 high vbp4 load vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 m=57 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ gm/id 16, load cascode
 XM5 load vbpf vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 m=115 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ gm/id 16, 0.1 ma load
-XCO high vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ 1 pf, trim codes as on the first channel
+XCO high vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ 0.5 pf, margin with a bare input
 
 * level shifter
 * the output node rests at vtop, and the shift down to the input's level tracks v_sg of xm1

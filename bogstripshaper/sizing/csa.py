@@ -15,8 +15,8 @@ CASCODE_CURRENT = 0.1e-3
 BIAS_CURRENT = 10e-6
 LEG_CURRENT = 5e-6
 CF = 400e-15
-# extra load on the high node: the rise at 50 pF and the trim codes close to the first channel's, margin with a bare input
-OUTPUT_CAP = 1.0e-12
+# extra load on the high node: margin with a bare input; more slows the rise at 50 pF and pushes the trim to its last code at slow_cold
+OUTPUT_CAP = 0.5e-12
 MIM_DENSITY = 2e-15
 MIM_DW = 0.15
 
@@ -145,7 +145,7 @@ def rows():
             "native, gate 0.2 v above the folding node; 0.9 um for gm/gds near 15"),
         row("M4", "pfet_01v8", UNIT, 0.5, pcas_units, f"gm/id 16, vdsat {pcas['vdsat'] * 1e3:.0f} mv, load cascode"),
         row("M5", "pfet_01v8", UNIT, 1.0, load_units, f"gm/id 16, vdsat {load_point['vdsat'] * 1e3:.0f} mv, 0.1 ma load"),
-        capacitor("CO", OUTPUT_CAP, "trim codes as on the first channel, margin with a bare input"),
+        capacitor("CO", OUTPUT_CAP, "margin with a bare input"),
 
         row("SF", "nfet_03v3_nvt", 4.0, 0.6, 4, "native follower, its v_gs stays below the smallest shift"),
         resistor("RSH", SHIFT_RESISTANCE, 1.0, "tracked part of the shift, 4 to 16 ua over the corners"),
