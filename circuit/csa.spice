@@ -4,7 +4,7 @@
 * input and folding
 XM1 drain1 in vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.25 m=600 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ gm/id 15, 2.0 ma for 30 ms, area for 1/f
 XMC fold vbpc drain1 vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 m=150 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ gm/id 9.3, long for the folding node's resistance
-XM2 fold vbf tail2 vss sky130_fd_pr__nfet_01v8 w=5 l=1 m=1270 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ gm/id 20.4, 1 um for less channel noise under degeneration
+XM2 fold vbf tail2 vss sky130_fd_pr__nfet_01v8 w=5 l=1 m=661 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ gm/id 18.5, 1 um for less channel noise under degeneration
 XRS2 tail2 vss vss sky130_fd_pr__res_high_po w=5 l=16.3 m=4 $ 286 ohm, 0.6 v degeneration
 XM3 high vbc fold vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9 m=12 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ native, gate 0.2 v above the folding node
 XM4 high vbp4 load vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 m=57 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ gm/id 16, load cascode
@@ -54,7 +54,7 @@ XCF in out sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99 $ 400 ff, 2.5 mv/fc
 XMF out vgf in vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ fixed, 5 mohm near threshold
 
 * bias inputs
-XMBN ibn ibn tailbn vss sky130_fd_pr__nfet_01v8 w=30.24 l=1 ad=8.770 as=8.770 pd=61.06 ps=61.06 $ folding density at 10 ua
+XMBN ibn ibn tailbn vss sky130_fd_pr__nfet_01v8 w=15.74 l=1 ad=4.565 as=4.565 pd=32.06 ps=32.06 $ folding density at 10 ua
 XRBN tailbn vss vss sky130_fd_pr__res_high_po w=1 l=183.265 $ 210 times rs2
 XMBP ibp ibp vdd vdd sky130_fd_pr__pfet_01v8 w=5.75 l=1 m=10 ad=1.667 as=1.667 pd=12.08 ps=12.08 $ load density at 10 ua
 
@@ -77,10 +77,10 @@ XCP vdd vbpf sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85 $ 5 pf
 * cascode gates
 XSC dbc vbpf vdd vdd sky130_fd_pr__pfet_01v8 w=5.75 l=1 m=5 ad=1.667 as=1.667 pd=12.08 ps=12.08 $ 5 ua leg
 XDC dbc dbc fref vss sky130_fd_pr__nfet_03v3_nvt w=6 l=0.9 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ density of m3, returns into the fold tap
-XS4 vbp4 vbf tails4 vss sky130_fd_pr__nfet_01v8 w=15.12 l=1 ad=4.385 as=4.385 pd=30.82 ps=30.82 $ 5 ua leg
+XS4 vbp4 vbf tails4 vss sky130_fd_pr__nfet_01v8 w=7.87 l=1 ad=2.282 as=2.282 pd=16.32 ps=16.32 $ 5 ua leg
 XRS4 tails4 vss vss sky130_fd_pr__res_high_po w=1 l=367.695 $ 420 times rs2
 XD4 vbp4 vbp4 vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=4 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ load drain 0.17 v below vdd at slow_cold
-XSPC dbpc vbf tailspc vss sky130_fd_pr__nfet_01v8 w=15.12 l=1 ad=4.385 as=4.385 pd=30.82 ps=30.82 $ 5 ua leg
+XSPC dbpc vbf tailspc vss sky130_fd_pr__nfet_01v8 w=7.87 l=1 ad=2.282 as=2.282 pd=16.32 ps=16.32 $ 5 ua leg
 XRSPC tailspc vss vss sky130_fd_pr__res_high_po w=1 l=367.695 $ 420 times rs2
 XDPC dbpc dbpc vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=4 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ input drain 0.3 v below vdd at slow_cold
 
@@ -101,7 +101,7 @@ XCPC vdd vbpc sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57 $ 4 pf
 * replica of the input level at one hundredth, closed through a quarter shifter
 XR1 rdrain1 vrep vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.25 m=6 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one hundredth of m1
 XRC rfold vbpc rdrain1 vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.5 ad=2.175 as=2.175 pd=15.58 ps=15.58
-XR2 rfold vbf rtail2 vss sky130_fd_pr__nfet_01v8 w=63.5 l=1 ad=18.415 as=18.415 pd=127.58 ps=127.58
+XR2 rfold vbf rtail2 vss sky130_fd_pr__nfet_01v8 w=33.05 l=1 ad=9.584 as=9.584 pd=66.68 ps=66.68
 XRR2 rtail2 vss vss sky130_fd_pr__res_high_po w=1 l=86.655
 XR3 rhigh vbc rfold vss sky130_fd_pr__nfet_03v3_nvt w=1.2 l=0.9 ad=0.348 as=0.348 pd=2.98 ps=2.98
 XR4 rhigh vbp4 rload vdd sky130_fd_pr__pfet_01v8 w=2.85 l=0.5 ad=0.827 as=0.827 pd=6.28 ps=6.28

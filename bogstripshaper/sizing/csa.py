@@ -111,8 +111,9 @@ def rows():
 
     # folding source, degenerated
     # a resistor with voltage V across it adds only 4kT I / V; the kit's nfet channel noise falls
-    # with length under degeneration (1 um gave 25 % less than 2 um), so the source is short and wide
-    fold = nfet.at(L=1.0, gm_id=20.4)
+    # with length under degeneration (1 um gave 25 % less than 2 um), so the source is short, and at
+    # gm/id 18.5 rather than 20.4 its drain loads the folding node less (1.9 % more charge gain)
+    fold = nfet.at(L=1.0, gm_id=18.5)
     fold_units = round(FOLD_CURRENT / fold["id_w"] / UNIT)
     fold_width = fold_units * UNIT
     ratio = FOLD_CURRENT / BIAS_CURRENT
@@ -138,7 +139,7 @@ def rows():
         row("M1", "pfet_01v8", UNIT, 0.25, input_units,
             f"gm/id 15, {INPUT_CURRENT * 1e3:.1f} ma for {gm_input * 1e3:.0f} ms, area for 1/f"),
         row("MC", "pfet_01v8", UNIT, 0.5, cascode_units, "gm/id 9.3, long for the folding node's resistance"),
-        row("M2", "nfet_01v8", UNIT, 1.0, fold_units, f"gm/id 20.4, vdsat {fold['vdsat'] * 1e3:.0f} mv on top of rs2"),
+        row("M2", "nfet_01v8", UNIT, 1.0, fold_units, f"gm/id 18.5, vdsat {fold['vdsat'] * 1e3:.0f} mv on top of rs2"),
         resistor("RS2", unit_resistor, DEGENERATION_WIDTH,
                  f"{degeneration:.0f} ohm, {DEGENERATION_VOLTAGE * 1e3:.0f} mv degeneration", DEGENERATION_UNITS),
         row("M3", "nfet_03v3_nvt", 10.0, 0.9, 12,
