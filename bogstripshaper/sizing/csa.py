@@ -15,7 +15,8 @@ CASCODE_CURRENT = 0.1e-3
 BIAS_CURRENT = 10e-6
 LEG_CURRENT = 5e-6
 CF = 400e-15
-# extra load on the high node: margin with a bare input; more slows the rise at 50 pF and pushes the trim to its last code at slow_cold
+# extra load on the high node for the margin with a bare input; more slows the rise at 50 pF and
+# pushes the trim toward its last code at slow_cold (1.5 pF needed code 15)
 OUTPUT_CAP = 0.5e-12
 MIM_DENSITY = 2e-15
 MIM_DW = 0.15
