@@ -15,6 +15,8 @@ from .trimmed import search_code
 # loop name, subcircuit, device whose gate is broken, instance in the channel, test_en
 LOOPS = (
     ("csa", "csa", "XM1", "xcsa", 0),
+    ("csa_replica", "csa", "XR1", "xcsa", 0),
+    ("shift_servo", "csa", "XE2", "xcsa", 0),
     ("stage1", "shaper", "XMS1", "xshaper", 0),
     ("replica", "shaper", "XMR1", "xshaper", 0),
     ("output", "outstage", "XM2", "xoutput", 0),
