@@ -164,6 +164,8 @@ def cuts(start, end, size, pitch):
 def mos(cell, x, y, fingers, width, length, nets, kind):
     """Fingers share diffusion, with sources on the even columns and the gate contact at the right end."""
     drain, gate, source = nets
+    # a finger width off the 5 nm grid would put the cuts and their li on different grid points
+    x, y, width = snap(x), snap(y), snap(width)
     pitch = length + 0.29
     columns = [x + 0.145 + c * pitch for c in range(fingers + 1)]
     right = columns[-1] + 0.145
@@ -175,7 +177,7 @@ def mos(cell, x, y, fingers, width, length, nets, kind):
             box(cell, LICON, xc - 0.085, yc, xc + 0.085, yc + 0.17)
         low, high = y + 0.06 - 0.08, y + width - 0.06 + 0.08
         if high - low < 0.35:
-            low, high = y + width / 2 - 0.175, y + width / 2 + 0.175
+            low, high = snap(y + width / 2 - 0.175), snap(y + width / 2 - 0.175) + 0.35
         box(cell, LI, xc - 0.085, low, xc + 0.085, high)
         marks = cuts(low, high, 0.17, 0.36)
         for yc in marks:
