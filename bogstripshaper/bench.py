@@ -124,41 +124,70 @@ CONTRIBUTOR = re.compile(r"^onoise_total[._](\S+)\s*=\s*(\S+)$", re.MULTILINE)
 MECHANISMS = ("1overf", ".id", ".rs", ".rd", ".rg", ".igs", ".igd", ".igb", ".rbdb", ".rbpb", ".rbpd", ".rbps",
               ".rbsb", "_thermal")
 DEVICE = re.compile(r"^[mr]\.xdut\.(x\w+)\.(x\w+)\.")
-# noise groups: the first rule that takes a device's block and name wins
+# noise groups of the schematic blocks: the first rule that takes a device's block and name wins
 GROUPS = (
     ("input", "xcsa", r"xm1"),
     ("sink", "xcsa", r"xm2|xrs2"),
     ("csa_load", "xcsa", r".*"),
-    ("stage1", "xshaper", r"xmpz\d+|xms\d+|xmr\d+|xrs|xrs\d+|xrsz|xrr\d+|xrrz|xrdt|xrdb|xrrt|xrrb"),
-    ("bias", "xshaper", r"xmbq\w*|xmbn\w*"),
-    ("biquads", "xshaper", r".*"),
     ("output", "xoutput", r".*"),
     ("holder", "xholder", r".*"),
     ("bias", "xbias", r".*"),
     ("injector", "xinjector", r".*"),
 )
+# the drawn shaper's extraction renames its devices, so they are grouped by the nets of their channels
+STAGE1_NETS = {"sum", "sd", "sx", "st1", "sz", "sm3", "sm4", "rep", "rd", "rx", "rz", "rm3", "rm4", "tap", "rtap"}
+BIAS_NETS = {"ibq", "ibn", "pbq", "pbn", "vdd", "vss"}
 GROUP_NAMES = ("input", "sink", "csa_load", "stage1", "biquads", "output", "holder", "bias", "injector", "other")
 
 
-def noise_group(contributor):
-    """The block group of one ngspice noise contributor, such as m.xdut.xcsa.xm1.msky130_fd_pr__pfet_01v8."""
+def channel_nets(netlist_text, subckt="shaper"):
+    """{device: nets of its channel or body} of one subcircuit: drain and source of a MOS, both ends of a resistor."""
+    body = re.search(rf"^\.subckt\s+{subckt}\s.*?^\.ends", netlist_text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if not body:
+        raise MeasureError(f"no subcircuit {subckt} in the netlist")
+    nets = {}
+    for line in re.sub(r"\n\+", " ", body.group(0)).splitlines():
+        words = line.split()
+        if not words or not words[0].lower().startswith("x"):
+            continue
+        plain = [word for word in words[1:] if "=" not in word]
+        model = plain[-1].lower()
+        if "fet" in model:
+            nets[words[0].lower()] = {plain[0].lower(), plain[2].lower()}
+        elif "res" in model:
+            nets[words[0].lower()] = {plain[0].lower(), plain[1].lower()}
+    return nets
+
+
+def noise_group(contributor, shaper=None):
+    """The block group of one ngspice noise contributor, such as m.xdut.xcsa.xm1.msky130_fd_pr__pfet_01v8.
+
+    shaper maps the shaper's devices to their channel nets (channel_nets)."""
     match = DEVICE.match(contributor.lower())
-    if match:
-        block, device = match.groups()
-        for group, owner, pattern in GROUPS:
-            if block == owner and re.fullmatch(pattern, device):
-                return group
+    if not match:
+        return "other"
+    block, device = match.groups()
+    if block == "xshaper":
+        if shaper is None or device not in shaper:
+            raise MeasureError(f"no nets for the shaper's device {device}")
+        nets = shaper[device]
+        if nets & STAGE1_NETS:
+            return "stage1"
+        return "bias" if nets <= BIAS_NETS else "biquads"
+    for group, owner, pattern in GROUPS:
+        if block == owner and re.fullmatch(pattern, device):
+            return group
     return "other"
 
 
-def grouped_enc(contributors, enc):
+def grouped_enc(contributors, enc, shaper=None):
     """ENC of each group, in quadrature shares of the total: {group: electrons}."""
     total = sum(value ** 2 for value in contributors.values())
     if total <= 0:
         raise MeasureError("the noise run listed no contributor")
     squares = dict.fromkeys(GROUP_NAMES, 0.0)
     for name, value in contributors.items():
-        squares[noise_group(name)] += value ** 2
+        squares[noise_group(name, shaper)] += value ** 2
     return {group: enc * math.sqrt(square / total) for group, square in squares.items()}
 
 
@@ -189,7 +218,8 @@ def run_noise(context):
     figure("noise", "code", code)
     contributors = {name: float(value) for name, value in CONTRIBUTOR.findall(log)
                     if not name.endswith(MECHANISMS)}
-    for group, electrons in grouped_enc(contributors, enc).items():
+    shaper = channel_nets(context.netlist.read_text())
+    for group, electrons in grouped_enc(contributors, enc, shaper).items():
         figure("noise", f"enc_{group}_e", electrons)
     total = sum(value ** 2 for value in contributors.values())
     for name, value in sorted(contributors.items(), key=lambda item: -item[1])[:8]:

@@ -1,6 +1,6 @@
 import pytest
 
-from bogstripshaper.bench import grouped_enc, noise_group
+from bogstripshaper.bench import channel_nets, grouped_enc, noise_group
 from bogstripshaper.measure import MeasureError
 from bogstripshaper.spice import ROOT, SimulationError
 from bogstripshaper.trimmed import deck_body, printed_figures
@@ -39,17 +39,36 @@ def test_printed_figures():
         printed_figures("power_mw = nothing\n")
 
 
+SHAPER = """.subckt shaper vdd vss csa vrep vgf vcm ibn ibq bq2
+X0 sd sum vdd vdd sky130_fd_pr__pfet_01v8 w=26.665 l=0.25
+X1 ad rtap as1 as1 sky130_fd_pr__pfet_01v8
++ w=188 l=0.5
+X2 pbq ibq vss vss sky130_fd_pr__nfet_01v8 w=68.88 l=1
+X3 sum st1 vss sky130_fd_pr__res_high_po w=1 l=244.74
+X4 n1 vss sky130_fd_pr__cap_mim_m3_1 w=14.275 l=14.275
+.ends
+"""
+
+
 def test_noise_groups():
+    shaper = channel_nets(SHAPER)
+    assert shaper["x1"] == {"ad", "as1"}
+    assert "x4" not in shaper
     assert noise_group("m.xdut.xcsa.xm1.msky130_fd_pr__pfet_01v8") == "input"
     assert noise_group("r.xdut.xcsa.xrs2.rbody") == "sink"
     assert noise_group("m.xdut.xcsa.xm4.msky130_fd_pr__pfet_01v8") == "csa_load"
-    assert noise_group("r.xdut.xshaper.xrs.rbody") == "stage1"
-    assert noise_group("r.xdut.xshaper.xrd1.rbody") == "biquads"
-    assert noise_group("r.xdut.xshaper.xrdt.rbody") == "stage1"
-    assert noise_group("m.xdut.xshaper.xmbq.msky130_fd_pr__nfet_01v8") == "bias"
+    assert noise_group("m.xdut.xshaper.x0.msky130_fd_pr__pfet_01v8", shaper) == "stage1"
+    # biquad 1's input pair takes its gate from stage 1's tap, but its channel belongs to the biquad
+    assert noise_group("m.xdut.xshaper.x1.msky130_fd_pr__pfet_01v8", shaper) == "biquads"
+    assert noise_group("m.xdut.xshaper.x2.msky130_fd_pr__nfet_01v8", shaper) == "bias"
+    assert noise_group("r.xdut.xshaper.x3.rbody", shaper) == "stage1"
     assert noise_group("m.xdut.xoutput.xm1.msky130_fd_pr__nfet_01v8") == "output"
     assert noise_group("m.xidle.xm1.msky130_fd_pr__nfet_01v8") == "other"
     assert noise_group("rcode0") == "other"
+    with pytest.raises(MeasureError):
+        noise_group("m.xdut.xshaper.x9.msky130_fd_pr__nfet_01v8", shaper)
+    with pytest.raises(MeasureError):
+        channel_nets(SHAPER.replace("shaper", "other"))
 
 
 def test_grouped_enc_adds_in_quadrature():
