@@ -22,9 +22,6 @@ XMPOS os_ibn pmaster vdd vdd sky130_fd_pr__pfet_01v8 w=5.045 l=1 ad=1.463 as=1.4
 XMPTD td_ibn pmaster vdd vdd sky130_fd_pr__pfet_01v8 w=5.045 l=1 ad=1.463 as=1.463 pd=10.67 ps=10.67
 XMPBLH blh_ibn pmaster vdd vdd sky130_fd_pr__pfet_01v8 w=5.045 l=1 ad=1.463 as=1.463 pd=10.67 ps=10.67
 
-* injector gate line
-XCLINE vdd inj_ibp sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56 $ 10 pf, 1.3 mhz pole with the injector's diode
-
 * trim inverters
 XMI0N tn0 trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMI0P tn0 trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26

@@ -3,7 +3,11 @@
 
 * string current
 XMD ibp ibp vdd vdd sky130_fd_pr__pfet_01v8 w=5.045 l=1 ad=1.463 as=1.463 pd=10.67 ps=10.67 $ gm/id 8 at 10 ua
-XMS t32 ibp vdd vdd sky130_fd_pr__pfet_01v8 w=5.045 l=1 m=5 ad=1.463 as=1.463 pd=10.67 ps=10.67 $ 50 ua, five times the diode
+XMS t32 ibf vdd vdd sky130_fd_pr__pfet_01v8 w=5.045 l=1 m=5 ad=1.463 as=1.463 pd=10.67 ps=10.67 $ 50 ua, five times the diode
+
+* gate filter, 32 khz
+XRF ibp ibf vss sky130_fd_pr__res_high_po w=0.35 l=500.805 $ 0.5 mohm, carries no dc
+XCF vdd ibf sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56 $ 10 pf to vdd, so supply moves stay common to the gate and source
 
 * string
 XRS1 t1 vss vss sky130_fd_pr__res_high_po w=5.73 l=1.56 m=2 $ 80.6 ohm for a 4.03 mv lsb at 50 ua

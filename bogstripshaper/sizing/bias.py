@@ -21,7 +21,6 @@ GATE_FILTER_RESISTANCE = 0.5e6
 GATE_FILTER_SEGMENTS = 2
 GATE_FILTER_WIDTH = 0.35
 GATE_FILTER_CAP = 5e-12
-INJECTOR_LINE_CAP = 10e-12
 
 
 
@@ -44,9 +43,6 @@ def rows():
          "reason": f"{GATE_FILTER_RESISTANCE * GATE_FILTER_SEGMENTS / 1e6:.0f} mohm mirror gate filter"},
         {"device": "CG", "type": "cap_mim_m3_1", "w": mim_side(GATE_FILTER_CAP), "l": mim_side(GATE_FILTER_CAP), "m": 1,
          "reason": "5 pf mirror gate filter"},
-        # the sink's noise, times five in the injector, moves the rest tap under c_inj
-        {"device": "CLINE", "type": "cap_mim_m3_1", "w": mim_side(INJECTOR_LINE_CAP), "l": mim_side(INJECTOR_LINE_CAP), "m": 1,
-         "reason": "10 pf on the injector gate line, pole near 1.3 mhz"},
         {"device": "MSCSA, MSINJ, MSP", "type": "nfet_01v8", "w": reference_width, "l": 2.0, "m": 1, "reason": "10 ua sinks, copies of the reference"},
         {"device": "MPM, MP*", "type": "pfet_01v8", "w": snap(REFERENCE / source["id_w"]), "l": 1.0, "m": 1, "reason": "gm/id 8 at 10 ua"},
         {"device": "MFA0", "type": "nfet_01v8", "w": fine_width, "l": 2.0, "m": 1, "reason": "fine unit, four times the 4.4 ua output"},
