@@ -52,10 +52,10 @@ XMA2 n1 tap as2 as2 sky130_fd_pr__pfet_01v8 w=188.405 l=0.5 nf=19 ad=28.757 as=2
 XRA as1 as2 vss sky130_fd_pr__res_high_po w=1 l=5.685 $ 2229 ohm, g r/2 = 1.0, gm 0.449 mS
 XMA3 as1 pbq vdd vdd sky130_fd_pr__pfet_01v8 w=376.39 l=1 nf=38 ad=54.577 as=57.449 pd=387.41 ps=407.80 $ split tail gm/id 16, 66 uA
 XMA4 as2 pbq vdd vdd sky130_fd_pr__pfet_01v8 w=376.39 l=1 nf=38 ad=54.577 as=57.449 pd=387.41 ps=407.80 $ split tail gm/id 16, 66 uA
-XMA5 ad ad am5 vss sky130_fd_pr__nfet_01v8 w=26.65 l=2 nf=3 ad=5.152 as=5.152 pd=36.69 ps=36.69 $ mirror gm/id 10, 66 uA
-XMA6 n1 ad am6 vss sky130_fd_pr__nfet_01v8 w=26.65 l=2 nf=3 ad=5.152 as=5.152 pd=36.69 ps=36.69 $ mirror gm/id 10, 66 uA
-XRA5 am5 vss vss sky130_fd_pr__res_high_po w=1 l=5.86 $ mirror degeneration, 150 mV
-XRA6 am6 vss vss sky130_fd_pr__res_high_po w=1 l=5.86 $ mirror degeneration, 150 mV
+XMA5 ad ad am5 vss sky130_fd_pr__nfet_01v8 w=59.155 l=2 nf=6 ad=8.577 as=11.437 pd=60.89 ps=81.19 $ mirror gm/id 14, 66 uA, low diode for the pair at the top code
+XMA6 n1 ad am6 vss sky130_fd_pr__nfet_01v8 w=59.155 l=2 nf=6 ad=8.577 as=11.437 pd=60.89 ps=81.19 $ mirror gm/id 14, 66 uA
+XRA5 am5 vss vss sky130_fd_pr__res_high_po w=1 l=3.52 $ mirror degeneration, 100 mV
+XRA6 am6 vss vss sky130_fd_pr__res_high_po w=1 l=3.52 $ mirror degeneration, 100 mV
 XMD1 dd vcm ds1 vss sky130_fd_pr__nfet_01v8 w=108.66 l=1 nf=11 ad=17.188 as=17.188 pd=122.02 ps=122.02 $ gm/id 20, 42 uA, g 0.72 mS
 XMD2 n1 n1 ds2 vss sky130_fd_pr__nfet_01v8 w=108.66 l=1 nf=11 ad=17.188 as=17.188 pd=122.02 ps=122.02 $ gm/id 20, 42 uA, g 0.72 mS
 XRD1 ds1 dt vss sky130_fd_pr__res_high_po w=1 l=2.04 $ 1043 ohm, half of g r/2 = 0.75, gm 0.411 mS

@@ -41,10 +41,12 @@ GM_UNIT = 0.5e-3
 GM_SECOND = 1.5
 # shared tails carry the pair's common current through the two halves of the degeneration resistor
 SHARED_TAIL = True
-# the input ota's nfet mirror is long and degenerated because its flicker noise dominated the shaper
+# the input ota's nfet mirror is long and degenerated because its flicker noise dominated the shaper;
+# gm/id 10 and a 150 mV drop put its diode so high that the pfet pair left saturation at the top code
+# at ss, 1.62 V, 70 C with res and cap high
 MIRROR_INPUT_L = 2.0
-GM_ID_MIRROR_INPUT = 10
-MIRROR_DROP = 0.15
+GM_ID_MIRROR_INPUT = 14
+MIRROR_DROP = 0.10
 # stage 1 and replica mirrors, same reason
 MIRROR_AMP_DROP = 0.2
 GM_ID_PAIR = 20
