@@ -18,6 +18,9 @@ LOOPS = (
     ("output", "outstage", "XM2", "xoutput", 0),
     ("driver", "outstage", "XM2", "xdriver", 1),
     ("holder", "blh", "XPa1", "xholder", 0),
+    ("replica", "shaper", "XMR1", "xshaper", 0),
+    ("reference", "blh", "XNv2", "xholder", 1),
+    ("test_reference", "blh", "XNt2", "xholder", 1),
 )
 # the idle driver's loop is open at its divider, so its gain must stay below unity everywhere
 OPEN_LOOPS = (

@@ -8,8 +8,8 @@ xcsa vdd vss in csa vrep vgf csa_ibn csa_ibp csa
 xinjector vdd vss inj_ibp code0 code1 code2 code3 code4 inject in injector
 xshaper vdd vss csa vrep vgf vcm shp_ibn shp_ibq bq2 shaper
 xoutput vdd vss bq2 vx os_ibn vdd out outstage
-xdriver vdd vss bq2 vx td_ibn test_en test_out outstage
-xholder vdd vss out vbl rst_n blh_ibn vx blh
+xdriver vdd vss bq2 vt td_ibn test_en test_out outstage
+xholder vdd vss out vbl rst_n test_en blh_ibn vx vt blh
 
 * wire estimates between blocks
 cw_in in vss 60f
@@ -19,6 +19,7 @@ cw_vgf vgf vss 20f
 cw_vcm vcm vss 40f
 cw_bq2 bq2 vss 40f
 cw_vx vx vss 40f
+cw_vt vt vss 40f
 cw_out out vss 30f
 cw_test_out test_out vss 30f
 cw_bias csa_ibn vss 20f

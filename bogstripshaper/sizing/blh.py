@@ -10,7 +10,13 @@ SLEW_TAIL = 100e-9
 HOLD = 20e-12
 HOLD_ZERO = 200e3
 HOLD_TAIL = 8e-6
-BUFFER_TAIL = 20e-6
+# each reference has a buffer of its own; the output stage's noise reaches out times six, the test
+# driver's only test_out
+BUFFER_TAIL = 60e-6
+TEST_BUFFER_TAIL = 20e-6
+BUFFER_SINK = 20e-6
+MILLER_OUTPUT = 2e-12
+MILLER_TEST = 1e-12
 VX_WEIGHT = 0.24
 # vx over vdd for out = 0.35 v with bq2 at 0.55 vdd and gain 7, at 1.8 v
 VX_NOMINAL = 0.609
@@ -56,11 +62,16 @@ def rows():
         row("XRm2", "res_high_po", 0.35, poly_length(MID * MID_DIVIDER_OHM), "reset level divider"),
         row("XRn", "res_high_po", 0.35, poly_length(BIAS_FILTER_OHM), "buffer bias filter, 400 khz with xcn"),
         row("XCn", "cap_mim_m3_1", mim_side(2e-12), mim_side(2e-12), "2 pf bias filter"),
-        row("XN2", "nfet_01v8", 4.0, 1.0, f"{BUFFER_TAIL * 1e6:.0f} ua vx buffer tail"),
-        row("XNv1, XNv2", "nfet_01v8", 16.0, 1.0, f"vx buffer pair, gm/id {gm_id(nfet, 1.0, BUFFER_TAIL / 2, 16.0):.1f}"),
-        row("XPv1, XPv2", "pfet_01v8", 16.0, 1.0, "vx buffer mirror, wide for headroom at slow_cold"),
-        row("XPvo", "pfet_01v8", 12.0, 0.5, f"vx output, gm/id {gm_id(pfet, 0.5, 30e-6, 12.0):.1f} at 30 ua"),
-        row("XNvo", "nfet_01v8", 6.0, 1.0, "three diode units, 30 ua sink"),
-        row("XCv", "cap_mim_m3_1", 22.0, 22.0, "1 pf miller"),
-        row("XRv", "res_high_po", 0.35, 4.0, "5 kohm zero"),
+        row("XN2", "nfet_01v8", 12.0, 1.0, f"{BUFFER_TAIL * 1e6:.0f} ua vx buffer tail"),
+        row("XNv1, XNv2", "nfet_01v8", 64.0, 1.0, f"vx buffer pair, gm/id {gm_id(nfet, 1.0, BUFFER_TAIL / 2, 64.0):.1f}"),
+        row("XPv1, XPv2", "pfet_01v8", 32.0, 1.0, "vx buffer mirror, wide for headroom at slow_cold"),
+        row("XPvo", "pfet_01v8", 24.0, 0.5, f"vx output, gm/id {gm_id(pfet, 0.5, 50e-6, 24.0):.1f} at 50 ua"),
+        row("XNvo, XNto", "nfet_01v8", 4.0, 1.0, f"{BUFFER_SINK * 1e6:.0f} ua sinks, above the divider current at a pulse top"),
+        row("XCv", "cap_mim_m3_1", mim_side(MILLER_OUTPUT), mim_side(MILLER_OUTPUT), "2 pf miller, clear of the mirror pole"),
+        row("XRv, XRt", "res_high_po", 0.35, poly_length(3e3), "3 kohm zeros"),
+        row("XN3", "nfet_01v8", 4.0, 1.0, f"{TEST_BUFFER_TAIL * 1e6:.0f} ua vt buffer tail"),
+        row("XNt1, XNt2", "nfet_01v8", 32.0, 1.0, f"vt buffer pair, gm/id {gm_id(nfet, 1.0, TEST_BUFFER_TAIL / 2, 32.0):.1f}"),
+        row("XPt1, XPt2", "pfet_01v8", 16.0, 1.0, "vt buffer mirror"),
+        row("XPto", "pfet_01v8", 24.0, 0.5, "vt output, as xpvo"),
+        row("XCt", "cap_mim_m3_1", 22.0, 22.0, "1 pf miller"),
     ]

@@ -1,24 +1,38 @@
 """Device sizes of the output stage and tristate test driver."""
 
+import math
+
 import numpy as np
 
 from ..gmid import load
 from .grid import snap
 
 REFERENCE = 10e-6
-TAIL = 30e-6
-OUTPUT = 100e-6
-UNIT_OHM = 40e3
-BIAS_FILTER_OHM = 100e3
-MILLER = 0.5e-12
+TAIL = 80e-6
+SINK = 90e-6
+GAIN = 7
+# nothing after biquad 2 is shaped, so the stage's own noise reaches out over its whole bandwidth;
+# the divider is kept low and the closed loop near 9 MHz, which costs about 4 ns of peaking time
+UNIT_OHM = 4e3
+CLOSED_LOOP = 9e6
+MILLER = 1.6e-12
 ZERO_OHM = 4e3
+BIAS_FILTER_OHM = 100e3
+BIAS_FILTER_CAP = 4e-12
+# the idle fade: nfets at the kit's longest length in series, near 0.19 MOhm each at tt; at w = 0.42 the
+# kit has no valid model bin at ss and 70 C
+FADE_OHM_PER_DEVICE = 0.19e6
+FADE_DEVICES = 12
+CLAMP_DELAY_CAP = 3e-12
 # res_high_po at w=0.35: body about 994 ohm per um of (l + 0.247) plus a 716 ohm head
 OHM_PER_UM = 994.0
 HEAD_OHM = 716.0
-# pfet switch at vx = 0.98 v, slow_cold: about 43 kohm um; 48 um keeps it near 2% of a unit
+# res_high_po at w=1: 325 ohm a square after a 300 ohm head
+SHEET_OHM = 325.0
+HEAD_OHM_WIDE = 299.5
+# pfet switch at fb = 0.89 V, slow_cold: about 43 kohm um
 SWITCH_OHM_UM = 43e3
-SWITCH_WIDTH = 48.0
-
+SWITCH_WIDTH = 96.0
 
 
 def gm_id(table, length, current, width):
@@ -34,6 +48,10 @@ def poly_length(ohms):
     return snap((ohms - HEAD_OHM) / OHM_PER_UM - 0.247, 0.1)
 
 
+def wide_poly_length(ohms):
+    return snap((ohms - HEAD_OHM_WIDE) * 0.999 / SHEET_OHM - 0.247, 0.01)
+
+
 def mim_side(farads):
     return snap((farads / 2e-15) ** 0.5 - 0.15, 0.05)
 
@@ -42,25 +60,36 @@ def rows():
     nfet = load("nfet", "tt")
     pfet = load("pfet", "tt")
     half = TAIL / 2
+    pair = gm_id(nfet, 1.0, half, 40.0) * half
+    closed_loop = pair / (2 * math.pi * MILLER * GAIN)
     switch = SWITCH_OHM_UM / SWITCH_WIDTH
+    top = (GAIN - 1) * UNIT_OHM
+    fade = FADE_OHM_PER_DEVICE * FADE_DEVICES
 
     def row(device, kind, w, l, reason, m=1):
         return {"device": device, "type": kind, "w": w, "l": l, "m": m, "reason": reason}
 
     return [
         row("XM0", "nfet_01v8", 2.0, 0.5, f"diode, gm/id {gm_id(nfet, 0.5, REFERENCE, 2.0):.1f} at 10 ua"),
-        row("XRb", "res_high_po", 0.35, poly_length(BIAS_FILTER_OHM), "bias line filter, 1.6 mhz with xcb"),
-        row("XCb", "cap_mim_m3_1", mim_side(1e-12), mim_side(1e-12), "1 pf bias filter"),
-        row("XM5", "nfet_01v8", 6.0, 0.5, "two 3 um fingers, 30 ua tail"),
-        row("XM1, XM2", "nfet_01v8", 16.0, 1.0, f"input pair, gm/id {gm_id(nfet, 1.0, half, 16.0):.1f}, area for 1/f"),
-        row("XM3, XM4", "pfet_01v8", 16.0, 1.0, f"mirror, gm/id {gm_id(pfet, 1.0, half, 16.0):.1f}, wide for headroom"),
-        row("XM6", "pfet_01v8", 16.0, 0.25, f"output, gm/id {gm_id(pfet, 0.25, OUTPUT, 16.0):.1f} at 100 ua, 4 fingers"),
-        row("XM7", "nfet_01v8", 20.0, 0.5, "ten diode fingers, 100 ua sink"),
-        row("XM9", "nfet_01v8", 2.0, 0.15, "compensation switch at the level of n1, near 1 kohm at every corner"),
+        row("XRb", "res_high_po", 0.35, poly_length(BIAS_FILTER_OHM), "bias line filter, 400 khz with xcb"),
+        row("XCb", "cap_mim_m3_1", mim_side(BIAS_FILTER_CAP), mim_side(BIAS_FILTER_CAP), "4 pf bias filter and fade"),
+        row("XMBo1..12", "nfet_01v8", 0.5, 20.0,
+            f"{fade / 1e6:.0f} mohm in series, the bias fades in {fade * BIAS_FILTER_CAP * 1e6:.0f} us when idle"),
+        row("XMDn1..12", "nfet_01v8", 0.5, 20.0, "the same chain, late clamps"),
+        row("XCd", "cap_mim_m3_1", mim_side(CLAMP_DELAY_CAP), mim_side(CLAMP_DELAY_CAP),
+            f"3 pf, clamps trip near {0.7 * fade * CLAMP_DELAY_CAP * 1e6:.0f} us after en falls"),
+        row("XM5", "nfet_01v8", 16.0, 0.5, f"eight 2 um fingers, {TAIL * 1e6:.0f} ua tail"),
+        row("XM1, XM2", "nfet_01v8", 40.0, 1.0,
+            f"input pair, gm/id {gm_id(nfet, 1.0, half, 40.0):.1f}, gm {pair * 1e3:.2f} ms"),
+        row("XM3, XM4", "pfet_01v8", 40.0, 1.0, f"mirror, gm/id {gm_id(pfet, 1.0, half, 40.0):.1f}, wide for headroom"),
+        row("XM6", "pfet_01v8", 64.0, 0.5, f"output, gm/id {gm_id(pfet, 0.5, 65e-6, 64.0):.1f} at 65 ua, eight fingers"),
+        row("XM7", "nfet_01v8", 18.0, 0.5, f"nine diode fingers, {SINK * 1e6:.0f} ua sink"),
+        row("XM9", "nfet_01v8", 4.0, 0.15, "compensation switch at the level of n1, near 0.5 kohm"),
         row("XM12", "pfet_01v8", SWITCH_WIDTH, 0.15,
-            f"divider switch in its own well on vx, {switch / 1e3:.1f} kohm at slow_cold, 6 fingers"),
-        row("XM8, XMb*, XMi*", "nfet_01v8", 0.42, 0.15, "enable logic and idle clamps"),
-        row("XCc", "cap_mim_m3_1", mim_side(MILLER), mim_side(MILLER), "0.5 pf miller, crossover near 9 mhz"),
+            f"divider switch at fb in its own well, {switch:.0f} ohm at slow_cold, {switch / top * 100:.1f} % of the top"),
+        row("XM8, XMb*, XMi*, XMd*", "nfet_01v8", 0.42, 0.15, "enable logic and idle clamps"),
+        row("XCc", "cap_mim_m3_1", mim_side(MILLER), mim_side(MILLER),
+            f"1.6 pf miller, closed loop near {closed_loop / 1e6:.0f} mhz"),
         row("XRz", "res_high_po", 0.35, poly_length(ZERO_OHM), "4 kohm, evens the delay at 2 pf and on the bus"),
-        row("XR1..XR7", "res_high_po", 0.35, poly_length(UNIT_OHM), "40 kohm units, six over one for gain 7"),
+        row("XR1..XR7", "res_high_po", 1.0, wide_poly_length(UNIT_OHM), "4 kohm units, six over one for gain 7"),
     ]
