@@ -15,11 +15,11 @@ from .spice import CHANNEL, Context, SimulationError, subcircuit
 LOOPS = (
     ("csa", "csa", "XM1", "xcsa", 0),
     ("stage1", "shaper", "XMS1", "xshaper", 0),
+    ("replica", "shaper", "XMR1", "xshaper", 0),
     ("output", "outstage", "XM2", "xoutput", 0),
     ("driver", "outstage", "XM2", "xdriver", 1),
     ("holder", "blh", "XPa1", "xholder", 0),
-    ("replica", "shaper", "XMR1", "xshaper", 0),
-    ("reference", "blh", "XNv2", "xholder", 1),
+    ("reference", "blh", "XNv2", "xholder", 0),
     ("test_reference", "blh", "XNt2", "xholder", 1),
 )
 # the idle driver's loop is open at its divider, so its gain must stay below unity everywhere

@@ -18,8 +18,8 @@ XMSP pmaster mirror vss vss sky130_fd_pr__nfet_01v8 w=8.16 l=2 ad=2.366 as=2.366
 XMPM pmaster pmaster vdd vdd sky130_fd_pr__pfet_01v8 w=5.045 l=1 ad=1.463 as=1.463 pd=10.67 ps=10.67 $ gm/id 8 at 10 ua
 XMPCSA csa_ibn pmaster vdd vdd sky130_fd_pr__pfet_01v8 w=5.045 l=1 ad=1.463 as=1.463 pd=10.67 ps=10.67
 XMPSHP shp_ibn pmaster vdd vdd sky130_fd_pr__pfet_01v8 w=5.045 l=1 ad=1.463 as=1.463 pd=10.67 ps=10.67
-XMPOS os_ibn pmaster vdd vdd sky130_fd_pr__pfet_01v8 w=5.045 l=1 ad=1.463 as=1.463 pd=10.67 ps=10.67
-XMPTD td_ibn pmaster vdd vdd sky130_fd_pr__pfet_01v8 w=5.045 l=1 ad=1.463 as=1.463 pd=10.67 ps=10.67
+XMPOS os_ibn pmaster vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=1 ad=0.731 as=0.731 pd=5.62 ps=5.62 $ fixed half, 5 ua
+XMPTD td_ibn pmaster vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=1 ad=0.731 as=0.731 pd=5.62 ps=5.62 $ fixed half, 5 ua
 XMPBLH blh_ibn pmaster vdd vdd sky130_fd_pr__pfet_01v8 w=5.045 l=1 ad=1.463 as=1.463 pd=10.67 ps=10.67
 
 * trim inverters
@@ -74,6 +74,23 @@ XMCB2 cb2 ifine vdd vdd sky130_fd_pr__pfet_01v8 w=3.25 l=2 ad=0.942 as=0.942 pd=
 XMCS2 shp_ibq tn3 cb2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58
 XMCB3 cb3 ifine vdd vdd sky130_fd_pr__pfet_01v8 w=5.51 l=2 ad=1.598 as=1.598 pd=11.60 ps=11.60 $ +1.30 of the unit
 XMCS3 shp_ibq eb3n cb3 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58
+
+* trimmed halves of the output stage and test driver bias
+* the output stage adds 15 to 24 ns of peak delay over the corners, so half its current follows the trim
+XMOCB0 os_ibn ifine vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.580 as=0.580 pd=4.58 ps=4.58 $ half of the coarse unit, the legs below half of theirs
+XMOCB1 moc1 ifine vdd vdd sky130_fd_pr__pfet_01v8 w=0.975 l=2 ad=0.283 as=0.283 pd=2.53 ps=2.53
+XMOCS1 os_ibn eb1n moc1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
+XMOCB2 moc2 ifine vdd vdd sky130_fd_pr__pfet_01v8 w=1.625 l=2 ad=0.471 as=0.471 pd=3.83 ps=3.83
+XMOCS2 os_ibn tn3 moc2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
+XMOCB3 moc3 ifine vdd vdd sky130_fd_pr__pfet_01v8 w=2.755 l=2 ad=0.799 as=0.799 pd=6.09 ps=6.09
+XMOCS3 os_ibn eb3n moc3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
+XMTCB0 td_ibn ifine vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.580 as=0.580 pd=4.58 ps=4.58 $ half of the coarse unit
+XMTCB1 mtc1 ifine vdd vdd sky130_fd_pr__pfet_01v8 w=0.975 l=2 ad=0.283 as=0.283 pd=2.53 ps=2.53
+XMTCS1 td_ibn eb1n mtc1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
+XMTCB2 mtc2 ifine vdd vdd sky130_fd_pr__pfet_01v8 w=1.625 l=2 ad=0.471 as=0.471 pd=3.83 ps=3.83
+XMTCS2 td_ibn tn3 mtc2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
+XMTCB3 mtc3 ifine vdd vdd sky130_fd_pr__pfet_01v8 w=2.755 l=2 ad=0.799 as=0.799 pd=6.09 ps=6.09
+XMTCS3 td_ibn eb3n mtc3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
 
 * common-mode reference
 XRT vdd vcm vss sky130_fd_pr__res_high_po w=0.35 l=160.08 $ 160 kohm, vcm at 0.55 vdd

@@ -1,20 +1,11 @@
 * baseline holder
-.subckt blh vdd vss out vbl rst_n test_en ibn vx vt
+.subckt blh vdd vss out vbl rst_n ibn vx vt
 
 * reset inverters
 XMi1n rb rst_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, static input
 XMi1p rb rst_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice the nfet
 XMi2n rp rb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
 XMi2p rp rb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice the nfet
-
-* hold gate, low while running
-* the holder is frozen while test_en is high, so a burst of test pulses does not move the held level
-XMi3n teb test_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, static input
-XMi3p teb test_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice the nfet
-XMg1p frz rp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ nand of rp and teb
-XMg2p frz teb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ nand
-XMg1n frz rp gx vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ series pair, twice the minimum
-XMg2n gx teb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ series pair
 
 * bias
 XN0 ibn ibn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA diode
@@ -29,7 +20,7 @@ XRa1 a1 vss vss sky130_fd_pr__res_high_po w=0.35 l=200.2 $ 200 kOhm, 0.4 V drop
 XRa2 a2 vss vss sky130_fd_pr__res_high_po w=0.35 l=200.2 $ pair with XRa1
 
 * starved ota, 100 nA into the hold capacitor
-XPs ss frz vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ cuts the slew current in reset and in test mode
+XPs ss rb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ cuts the slew current in reset
 XP2 sb pb ss vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4.2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 1/50 of the reference
 XPb1 hold a1 sb vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak inversion
 XPb2 b2 a2 sb vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pair with XPb1
@@ -65,7 +56,7 @@ XNv1 v1 vxa tv vss sky130_fd_pr__nfet_01v8 w=64 l=1 nf=8 ad=9.28 as=11.6 pd=66.3
 XNv2 v2 vx tv vss sky130_fd_pr__nfet_01v8 w=64 l=1 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 $ pair with XNv1
 XPv2 v2 v2 vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ mirror, wide for headroom at slow_cold
 XPv1 v1 v2 vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ pair with XPv2
-XPvo vx v1 vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ sources the divider current, up to 31 uA
+XPvo vx v1 vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ sources the divider current, up to 31 uA; at 24 um the op did not converge at slow_cold
 XNvo vx bn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA sink, takes back the divider current at the top of a pulse
 XCv vc v1 sky130_fd_pr__cap_mim_m3_1 w=31.45 l=31.45 $ 2 pF miller, clear of the mirror pole
 XRv vx vc vss sky130_fd_pr__res_high_po w=0.35 l=2.1 $ 3 kOhm zero
@@ -76,7 +67,7 @@ XNt1 t1 vxa ts vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.1
 XNt2 t2 vt ts vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ pair with XNt1
 XPt2 t2 t2 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ mirror
 XPt1 t1 t2 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ pair with XPt2
-XPto vt t1 vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ as XPvo
+XPto vt t1 vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ as XPvo
 XNto vt bn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA sink
 XCt tc t1 sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF miller
 XRt vt tc vss sky130_fd_pr__res_high_po w=0.35 l=2.1 $ 3 kOhm zero

@@ -9,7 +9,7 @@ xinjector vdd vss inj_ibp code0 code1 code2 code3 code4 inject in injector
 xshaper vdd vss csa vrep vgf vcm shp_ibn shp_ibq bq2 shaper
 xoutput vdd vss bq2 vx os_ibn vdd out outstage
 xdriver vdd vss bq2 vt td_ibn test_en test_out outstage
-xholder vdd vss out vbl rst_n test_en blh_ibn vx vt blh
+xholder vdd vss out vbl rst_n blh_ibn vx vt blh
 
 * wire estimates between blocks
 cw_in in vss 60f

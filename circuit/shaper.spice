@@ -56,66 +56,66 @@ XMA5 ad ad am5 vss sky130_fd_pr__nfet_01v8 w=59.155 l=2 nf=6 ad=8.577 as=11.437 
 XMA6 n1 ad am6 vss sky130_fd_pr__nfet_01v8 w=59.155 l=2 nf=6 ad=8.577 as=11.437 pd=60.89 ps=81.19 $ mirror gm/id 14, 66 uA
 XRA5 am5 vss vss sky130_fd_pr__res_high_po w=1 l=3.52 $ mirror degeneration, 100 mV
 XRA6 am6 vss vss sky130_fd_pr__res_high_po w=1 l=3.52 $ mirror degeneration, 100 mV
-XMD1 dd vcm ds1 vss sky130_fd_pr__nfet_01v8 w=108.66 l=1 nf=11 ad=17.188 as=17.188 pd=122.02 ps=122.02 $ gm/id 20, 42 uA, g 0.72 mS
-XMD2 n1 n1 ds2 vss sky130_fd_pr__nfet_01v8 w=108.66 l=1 nf=11 ad=17.188 as=17.188 pd=122.02 ps=122.02 $ gm/id 20, 42 uA, g 0.72 mS
-XRD1 ds1 dt vss sky130_fd_pr__res_high_po w=1 l=2.04 $ 1043 ohm, half of g r/2 = 0.75, gm 0.411 mS
-XRD2 ds2 dt vss sky130_fd_pr__res_high_po w=1 l=2.04 $ 1043 ohm, half of g r/2 = 0.75, gm 0.411 mS
-XMD3 dt ibq vss vss sky130_fd_pr__nfet_01v8 w=289.635 l=1 nf=29 ad=43.445 as=43.445 pd=308.32 ps=308.32 $ half of the shared tail gm/id 22, 42 uA
-XMD4 dt ibq vss vss sky130_fd_pr__nfet_01v8 w=289.635 l=1 nf=29 ad=43.445 as=43.445 pd=308.32 ps=308.32 $ half of the shared tail gm/id 22, 42 uA
-XMD5 dd dd vdd vdd sky130_fd_pr__pfet_01v8 w=60.935 l=1 nf=7 ad=10.098 as=10.098 pd=71.96 ps=71.96 $ mirror gm/id 12, 42 uA
-XMD6 n1 dd vdd vdd sky130_fd_pr__pfet_01v8 w=62.76 l=1 nf=7 ad=10.400 as=10.400 pd=74.05 ps=74.05 $ mirror gm/id 12, 42 uA, output skewed
-XMB1 bd vcm bs1 vss sky130_fd_pr__nfet_01v8 w=66.115 l=1 nf=7 ad=10.956 as=10.956 pd=77.88 ps=77.88 $ gm/id 20, 26 uA, g 0.44 mS
-XMB2 n1 b1 bs2 vss sky130_fd_pr__nfet_01v8 w=66.115 l=1 nf=7 ad=10.956 as=10.956 pd=77.88 ps=77.88 $ gm/id 20, 26 uA, g 0.44 mS
-XRB1 bs1 bt vss sky130_fd_pr__res_high_po w=1 l=4.1 $ 1714 ohm, half of g r/2 = 0.75, gm 0.250 mS
-XRB2 bs2 bt vss sky130_fd_pr__res_high_po w=1 l=4.1 $ 1714 ohm, half of g r/2 = 0.75, gm 0.250 mS
-XMB3 bt ibq vss vss sky130_fd_pr__nfet_01v8 w=176.23 l=1 nf=18 ad=25.553 as=28.393 pd=181.45 ps=201.61 $ half of the shared tail gm/id 22, 26 uA
-XMB4 bt ibq vss vss sky130_fd_pr__nfet_01v8 w=176.23 l=1 nf=18 ad=25.553 as=28.393 pd=181.45 ps=201.61 $ half of the shared tail gm/id 22, 26 uA
-XMB5 bd bd vdd vdd sky130_fd_pr__pfet_01v8 w=37.075 l=1 nf=4 ad=5.376 as=8.064 pd=38.23 ps=57.35 $ mirror gm/id 12, 26 uA
-XMB6 n1 bd vdd vdd sky130_fd_pr__pfet_01v8 w=38.185 l=1 nf=4 ad=5.537 as=8.305 pd=39.34 ps=59.02 $ mirror gm/id 12, 26 uA, output skewed
-XMC1 cd n1 cs1 vss sky130_fd_pr__nfet_01v8 w=132.23 l=1 nf=14 ad=19.173 as=21.912 pd=136.29 ps=155.76 $ gm/id 20, 51 uA, g 0.88 mS
-XMC2 b1 vcm cs2 vss sky130_fd_pr__nfet_01v8 w=132.23 l=1 nf=14 ad=19.173 as=21.912 pd=136.29 ps=155.76 $ gm/id 20, 51 uA, g 0.88 mS
-XRC1 cs1 ct vss sky130_fd_pr__res_high_po w=1 l=1.465 $ 857 ohm, half of g r/2 = 0.75, gm 0.500 mS
-XRC2 cs2 ct vss sky130_fd_pr__res_high_po w=1 l=1.465 $ 857 ohm, half of g r/2 = 0.75, gm 0.500 mS
-XMC3 ct ibq vss vss sky130_fd_pr__nfet_01v8 w=352.46 l=1 nf=36 ad=51.107 as=53.946 pd=362.90 ps=383.06 $ half of the shared tail gm/id 22, 51 uA
-XMC4 ct ibq vss vss sky130_fd_pr__nfet_01v8 w=352.46 l=1 nf=36 ad=51.107 as=53.946 pd=362.90 ps=383.06 $ half of the shared tail gm/id 22, 51 uA
-XMC5 cd cd vdd vdd sky130_fd_pr__pfet_01v8 w=74.15 l=1 nf=8 ad=10.752 as=13.440 pd=76.47 ps=95.59 $ mirror gm/id 12, 51 uA
-XMC6 b1 cd vdd vdd sky130_fd_pr__pfet_01v8 w=76.375 l=1 nf=8 ad=11.074 as=13.843 pd=78.69 ps=98.37 $ mirror gm/id 12, 51 uA, output skewed
+XMD1 dd vcm ds1 vss sky130_fd_pr__nfet_01v8 w=93.135 l=1 nf=10 ad=13.505 as=16.205 pd=96.03 ps=115.24 $ gm/id 20, 36 uA, g 0.62 mS
+XMD2 n1 n1 ds2 vss sky130_fd_pr__nfet_01v8 w=93.135 l=1 nf=10 ad=13.505 as=16.205 pd=96.03 ps=115.24 $ gm/id 20, 36 uA, g 0.62 mS
+XRD1 ds1 dt vss sky130_fd_pr__res_high_po w=1 l=1.325 $ 811 ohm, half of g r/2 = 0.5, gm 0.411 mS
+XRD2 ds2 dt vss sky130_fd_pr__res_high_po w=1 l=1.325 $ 811 ohm, half of g r/2 = 0.5, gm 0.411 mS
+XMD3 dt ibq vss vss sky130_fd_pr__nfet_01v8 w=248.26 l=1 nf=25 ad=37.438 as=37.438 pd=265.73 ps=265.73 $ half of the shared tail gm/id 22, 36 uA
+XMD4 dt ibq vss vss sky130_fd_pr__nfet_01v8 w=248.26 l=1 nf=25 ad=37.438 as=37.438 pd=265.73 ps=265.73 $ half of the shared tail gm/id 22, 36 uA
+XMD5 dd dd vdd vdd sky130_fd_pr__pfet_01v8 w=52.23 l=1 nf=6 ad=7.573 as=10.098 pd=53.97 ps=71.96 $ mirror gm/id 12, 36 uA
+XMD6 n1 dd vdd vdd sky130_fd_pr__pfet_01v8 w=53.795 l=1 nf=6 ad=7.800 as=10.400 pd=55.53 ps=74.05 $ mirror gm/id 12, 36 uA, output skewed
+XMB1 bd vcm bs1 vss sky130_fd_pr__nfet_01v8 w=56.67 l=1 nf=6 ad=8.217 as=10.956 pd=58.41 ps=77.88 $ gm/id 20, 22 uA, g 0.38 mS
+XMB2 n1 b1 bs2 vss sky130_fd_pr__nfet_01v8 w=56.67 l=1 nf=6 ad=8.217 as=10.956 pd=58.41 ps=77.88 $ gm/id 20, 22 uA, g 0.38 mS
+XRB1 bs1 bt vss sky130_fd_pr__res_high_po w=1 l=2.93 $ 1333 ohm, half of g r/2 = 0.5, gm 0.250 mS
+XRB2 bs2 bt vss sky130_fd_pr__res_high_po w=1 l=2.93 $ 1333 ohm, half of g r/2 = 0.5, gm 0.250 mS
+XMB3 bt ibq vss vss sky130_fd_pr__nfet_01v8 w=151.055 l=1 nf=16 ad=21.903 as=24.641 pd=155.69 ps=175.16 $ half of the shared tail gm/id 22, 22 uA
+XMB4 bt ibq vss vss sky130_fd_pr__nfet_01v8 w=151.055 l=1 nf=16 ad=21.903 as=24.641 pd=155.69 ps=175.16 $ half of the shared tail gm/id 22, 22 uA
+XMB5 bd bd vdd vdd sky130_fd_pr__pfet_01v8 w=31.78 l=1 nf=4 ad=4.608 as=6.912 pd=32.94 ps=49.41 $ mirror gm/id 12, 22 uA
+XMB6 n1 bd vdd vdd sky130_fd_pr__pfet_01v8 w=32.73 l=1 nf=4 ad=4.746 as=7.119 pd=33.89 ps=50.84 $ mirror gm/id 12, 22 uA, output skewed
+XMC1 cd n1 cs1 vss sky130_fd_pr__nfet_01v8 w=113.34 l=1 nf=12 ad=16.434 as=19.173 pd=116.82 ps=136.29 $ gm/id 20, 44 uA, g 0.75 mS
+XMC2 b1 vcm cs2 vss sky130_fd_pr__nfet_01v8 w=113.34 l=1 nf=12 ad=16.434 as=19.173 pd=116.82 ps=136.29 $ gm/id 20, 44 uA, g 0.75 mS
+XRC1 cs1 ct vss sky130_fd_pr__res_high_po w=2 l=2.865 $ 667 ohm, half of g r/2 = 0.5, gm 0.500 mS
+XRC2 cs2 ct vss sky130_fd_pr__res_high_po w=2 l=2.865 $ 667 ohm, half of g r/2 = 0.5, gm 0.500 mS
+XMC3 ct ibq vss vss sky130_fd_pr__nfet_01v8 w=302.105 l=1 nf=31 ad=45.218 as=45.218 pd=321.13 ps=321.13 $ half of the shared tail gm/id 22, 44 uA
+XMC4 ct ibq vss vss sky130_fd_pr__nfet_01v8 w=302.105 l=1 nf=31 ad=45.218 as=45.218 pd=321.13 ps=321.13 $ half of the shared tail gm/id 22, 44 uA
+XMC5 cd cd vdd vdd sky130_fd_pr__pfet_01v8 w=63.555 l=1 nf=7 ad=10.532 as=10.532 pd=74.95 ps=74.95 $ mirror gm/id 12, 44 uA
+XMC6 b1 cd vdd vdd sky130_fd_pr__pfet_01v8 w=65.465 l=1 nf=7 ad=10.848 as=10.848 pd=77.14 ps=77.14 $ mirror gm/id 12, 44 uA, output skewed
 XC1 n1 vss sky130_fd_pr__cap_mim_m3_1 w=87.51 l=87.51 $ 16.43 pF with the gates and drains
 XC2 b1 vss sky130_fd_pr__cap_mim_m3_1 w=87.645 l=87.645 $ 16.43 pF with the gates and drains
 
 * biquad 2
-XME1 ed b1 es1 vss sky130_fd_pr__nfet_01v8 w=220.385 l=1 nf=23 ad=33.345 as=33.345 pd=236.93 ps=236.93 $ gm/id 20, 85 uA, g 1.46 mS
-XME2 n3 vcm es2 vss sky130_fd_pr__nfet_01v8 w=220.385 l=1 nf=23 ad=33.345 as=33.345 pd=236.93 ps=236.93 $ gm/id 20, 85 uA, g 1.46 mS
-XRE1 es1 et vss sky130_fd_pr__res_high_po w=1 l=0.415 $ 514 ohm, half of g r/2 = 0.75, gm 0.833 mS
-XRE2 es2 et vss sky130_fd_pr__res_high_po w=1 l=0.415 $ 514 ohm, half of g r/2 = 0.75, gm 0.833 mS
-XME3 et ibq vss vss sky130_fd_pr__nfet_01v8 w=587.435 l=1 nf=59 ad=86.622 as=86.622 pd=614.79 ps=614.79 $ half of the shared tail gm/id 22, 85 uA
-XME4 et ibq vss vss sky130_fd_pr__nfet_01v8 w=587.435 l=1 nf=59 ad=86.622 as=86.622 pd=614.79 ps=614.79 $ half of the shared tail gm/id 22, 85 uA
-XME5 ed ed vdd vdd sky130_fd_pr__pfet_01v8 w=123.585 l=1 nf=13 ad=19.298 as=19.298 pd=137.15 ps=137.15 $ mirror gm/id 12, 85 uA
-XME6 n3 ed vdd vdd sky130_fd_pr__pfet_01v8 w=127.29 l=1 nf=13 ad=19.877 as=19.877 pd=141.14 ps=141.14 $ mirror gm/id 12, 85 uA, output skewed
-XMH1 hd vcm hs1 vss sky130_fd_pr__nfet_01v8 w=198.345 l=1 nf=20 ad=28.760 as=31.636 pd=204.14 ps=224.56 $ gm/id 20, 77 uA, g 1.31 mS
-XMH2 n3 bq2 hs2 vss sky130_fd_pr__nfet_01v8 w=198.345 l=1 nf=20 ad=28.760 as=31.636 pd=204.14 ps=224.56 $ gm/id 20, 77 uA, g 1.31 mS
-XRH1 hs1 ht vss sky130_fd_pr__res_high_po w=1 l=0.59 $ 571 ohm, half of g r/2 = 0.75, gm 0.750 mS
-XRH2 hs2 ht vss sky130_fd_pr__res_high_po w=1 l=0.59 $ 571 ohm, half of g r/2 = 0.75, gm 0.750 mS
-XMH3 ht ibq vss vss sky130_fd_pr__nfet_01v8 w=528.69 l=1 nf=53 ad=78.106 as=78.106 pd=554.33 ps=554.33 $ half of the shared tail gm/id 22, 77 uA
-XMH4 ht ibq vss vss sky130_fd_pr__nfet_01v8 w=528.69 l=1 nf=53 ad=78.106 as=78.106 pd=554.33 ps=554.33 $ half of the shared tail gm/id 22, 77 uA
-XMH5 hd hd vdd vdd sky130_fd_pr__pfet_01v8 w=111.225 l=1 nf=12 ad=16.128 as=18.816 pd=114.70 ps=133.82 $ mirror gm/id 12, 77 uA
-XMH6 n3 hd vdd vdd sky130_fd_pr__pfet_01v8 w=114.56 l=1 nf=12 ad=16.611 as=19.380 pd=118.04 ps=137.71 $ mirror gm/id 12, 77 uA, output skewed
-XMF1 fd vcm fs1 vss sky130_fd_pr__nfet_01v8 w=119.005 l=1 nf=12 ad=17.256 as=20.132 pd=122.48 ps=142.90 $ gm/id 20, 46 uA, g 0.79 mS
-XMF2 n3 n3 fs2 vss sky130_fd_pr__nfet_01v8 w=119.005 l=1 nf=12 ad=17.256 as=20.132 pd=122.48 ps=142.90 $ gm/id 20, 46 uA, g 0.79 mS
-XRF1 fs1 ft vss sky130_fd_pr__res_high_po w=1 l=1.76 $ 952 ohm, half of g r/2 = 0.75, gm 0.450 mS
-XRF2 fs2 ft vss sky130_fd_pr__res_high_po w=1 l=1.76 $ 952 ohm, half of g r/2 = 0.75, gm 0.450 mS
-XMF3 ft ibq vss vss sky130_fd_pr__nfet_01v8 w=317.215 l=1 nf=32 ad=45.996 as=48.871 pd=326.50 ps=346.90 $ half of the shared tail gm/id 22, 46 uA
-XMF4 ft ibq vss vss sky130_fd_pr__nfet_01v8 w=317.215 l=1 nf=32 ad=45.996 as=48.871 pd=326.50 ps=346.90 $ half of the shared tail gm/id 22, 46 uA
-XMF5 fd fd vdd vdd sky130_fd_pr__pfet_01v8 w=66.735 l=1 nf=7 ad=11.059 as=11.059 pd=78.59 ps=78.59 $ mirror gm/id 12, 46 uA
-XMF6 n3 fd vdd vdd sky130_fd_pr__pfet_01v8 w=68.735 l=1 nf=7 ad=11.390 as=11.390 pd=80.87 ps=80.87 $ mirror gm/id 12, 46 uA, output skewed
-XMG1 gd n3 gs1 vss sky130_fd_pr__nfet_01v8 w=198.345 l=1 nf=20 ad=28.760 as=31.636 pd=204.14 ps=224.56 $ gm/id 20, 77 uA, g 1.31 mS
-XMG2 bq2 vcm gs2 vss sky130_fd_pr__nfet_01v8 w=198.345 l=1 nf=20 ad=28.760 as=31.636 pd=204.14 ps=224.56 $ gm/id 20, 77 uA, g 1.31 mS
-XRG1 gs1 gt vss sky130_fd_pr__res_high_po w=1 l=0.59 $ 571 ohm, half of g r/2 = 0.75, gm 0.750 mS
-XRG2 gs2 gt vss sky130_fd_pr__res_high_po w=1 l=0.59 $ 571 ohm, half of g r/2 = 0.75, gm 0.750 mS
-XMG3 gt ibq vss vss sky130_fd_pr__nfet_01v8 w=528.69 l=1 nf=53 ad=78.106 as=78.106 pd=554.33 ps=554.33 $ half of the shared tail gm/id 22, 77 uA
-XMG4 gt ibq vss vss sky130_fd_pr__nfet_01v8 w=528.69 l=1 nf=53 ad=78.106 as=78.106 pd=554.33 ps=554.33 $ half of the shared tail gm/id 22, 77 uA
-XMG5 gd gd vdd vdd sky130_fd_pr__pfet_01v8 w=111.225 l=1 nf=12 ad=16.128 as=18.816 pd=114.70 ps=133.82 $ mirror gm/id 12, 77 uA
-XMG6 bq2 gd vdd vdd sky130_fd_pr__pfet_01v8 w=114.56 l=1 nf=12 ad=16.611 as=19.380 pd=118.04 ps=137.71 $ mirror gm/id 12, 77 uA, output skewed
+XME1 ed b1 es1 vss sky130_fd_pr__nfet_01v8 w=188.9 l=1 nf=19 ad=28.832 as=28.832 pd=204.64 ps=204.64 $ gm/id 20, 73 uA, g 1.25 mS
+XME2 n3 vcm es2 vss sky130_fd_pr__nfet_01v8 w=188.9 l=1 nf=19 ad=28.832 as=28.832 pd=204.64 ps=204.64 $ gm/id 20, 73 uA, g 1.25 mS
+XRE1 es1 et vss sky130_fd_pr__res_high_po w=2 l=1.225 $ 400 ohm, half of g r/2 = 0.5, gm 0.833 mS
+XRE2 es2 et vss sky130_fd_pr__res_high_po w=2 l=1.225 $ 400 ohm, half of g r/2 = 0.5, gm 0.833 mS
+XME3 et ibq vss vss sky130_fd_pr__nfet_01v8 w=503.515 l=1 nf=51 ad=74.441 as=74.441 pd=528.47 ps=528.47 $ half of the shared tail gm/id 22, 73 uA
+XME4 et ibq vss vss sky130_fd_pr__nfet_01v8 w=503.515 l=1 nf=51 ad=74.441 as=74.441 pd=528.47 ps=528.47 $ half of the shared tail gm/id 22, 73 uA
+XME5 ed ed vdd vdd sky130_fd_pr__pfet_01v8 w=105.93 l=1 nf=11 ad=16.756 as=16.756 pd=119.04 ps=119.04 $ mirror gm/id 12, 73 uA
+XME6 n3 ed vdd vdd sky130_fd_pr__pfet_01v8 w=109.105 l=1 nf=11 ad=17.258 as=17.258 pd=122.50 ps=122.50 $ mirror gm/id 12, 73 uA, output skewed
+XMH1 hd vcm hs1 vss sky130_fd_pr__nfet_01v8 w=170.01 l=1 nf=18 ad=24.651 as=27.390 pd=175.23 ps=194.70 $ gm/id 20, 66 uA, g 1.13 mS
+XMH2 n3 bq2 hs2 vss sky130_fd_pr__nfet_01v8 w=170.01 l=1 nf=18 ad=24.651 as=27.390 pd=175.23 ps=194.70 $ gm/id 20, 66 uA, g 1.13 mS
+XRH1 hs1 ht vss sky130_fd_pr__res_high_po w=2 l=1.5 $ 444 ohm, half of g r/2 = 0.5, gm 0.750 mS
+XRH2 hs2 ht vss sky130_fd_pr__res_high_po w=2 l=1.5 $ 444 ohm, half of g r/2 = 0.5, gm 0.750 mS
+XMH3 ht ibq vss vss sky130_fd_pr__nfet_01v8 w=453.16 l=1 nf=46 ad=65.708 as=68.565 pd=466.50 ps=486.78 $ half of the shared tail gm/id 22, 66 uA
+XMH4 ht ibq vss vss sky130_fd_pr__nfet_01v8 w=453.16 l=1 nf=46 ad=65.708 as=68.565 pd=466.50 ps=486.78 $ half of the shared tail gm/id 22, 66 uA
+XMH5 hd hd vdd vdd sky130_fd_pr__pfet_01v8 w=95.335 l=1 nf=10 ad=13.824 as=16.588 pd=98.23 ps=117.88 $ mirror gm/id 12, 66 uA
+XMH6 n3 hd vdd vdd sky130_fd_pr__pfet_01v8 w=98.195 l=1 nf=10 ad=14.238 as=17.086 pd=101.09 ps=121.31 $ mirror gm/id 12, 66 uA, output skewed
+XMF1 fd vcm fs1 vss sky130_fd_pr__nfet_01v8 w=102.005 l=1 nf=11 ad=16.135 as=16.135 pd=114.76 ps=114.76 $ gm/id 20, 39 uA, g 0.68 mS
+XMF2 n3 n3 fs2 vss sky130_fd_pr__nfet_01v8 w=102.005 l=1 nf=11 ad=16.135 as=16.135 pd=114.76 ps=114.76 $ gm/id 20, 39 uA, g 0.68 mS
+XRF1 fs1 ft vss sky130_fd_pr__res_high_po w=1 l=1.11 $ 741 ohm, half of g r/2 = 0.5, gm 0.450 mS
+XRF2 fs2 ft vss sky130_fd_pr__res_high_po w=1 l=1.11 $ 741 ohm, half of g r/2 = 0.5, gm 0.450 mS
+XMF3 ft ibq vss vss sky130_fd_pr__nfet_01v8 w=271.895 l=1 nf=28 ad=39.425 as=42.241 pd=280.01 ps=300.02 $ half of the shared tail gm/id 22, 39 uA
+XMF4 ft ibq vss vss sky130_fd_pr__nfet_01v8 w=271.895 l=1 nf=28 ad=39.425 as=42.241 pd=280.01 ps=300.02 $ half of the shared tail gm/id 22, 39 uA
+XMF5 fd fd vdd vdd sky130_fd_pr__pfet_01v8 w=57.2 l=1 nf=6 ad=8.294 as=11.059 pd=58.94 ps=78.59 $ mirror gm/id 12, 39 uA
+XMF6 n3 fd vdd vdd sky130_fd_pr__pfet_01v8 w=58.915 l=1 nf=6 ad=8.543 as=11.390 pd=60.65 ps=80.87 $ mirror gm/id 12, 39 uA, output skewed
+XMG1 gd n3 gs1 vss sky130_fd_pr__nfet_01v8 w=170.01 l=1 nf=18 ad=24.651 as=27.390 pd=175.23 ps=194.70 $ gm/id 20, 66 uA, g 1.13 mS
+XMG2 bq2 vcm gs2 vss sky130_fd_pr__nfet_01v8 w=170.01 l=1 nf=18 ad=24.651 as=27.390 pd=175.23 ps=194.70 $ gm/id 20, 66 uA, g 1.13 mS
+XRG1 gs1 gt vss sky130_fd_pr__res_high_po w=2 l=1.5 $ 444 ohm, half of g r/2 = 0.5, gm 0.750 mS
+XRG2 gs2 gt vss sky130_fd_pr__res_high_po w=2 l=1.5 $ 444 ohm, half of g r/2 = 0.5, gm 0.750 mS
+XMG3 gt ibq vss vss sky130_fd_pr__nfet_01v8 w=453.16 l=1 nf=46 ad=65.708 as=68.565 pd=466.50 ps=486.78 $ half of the shared tail gm/id 22, 66 uA
+XMG4 gt ibq vss vss sky130_fd_pr__nfet_01v8 w=453.16 l=1 nf=46 ad=65.708 as=68.565 pd=466.50 ps=486.78 $ half of the shared tail gm/id 22, 66 uA
+XMG5 gd gd vdd vdd sky130_fd_pr__pfet_01v8 w=95.335 l=1 nf=10 ad=13.824 as=16.588 pd=98.23 ps=117.88 $ mirror gm/id 12, 66 uA
+XMG6 bq2 gd vdd vdd sky130_fd_pr__pfet_01v8 w=98.195 l=1 nf=10 ad=14.238 as=17.086 pd=101.09 ps=121.31 $ mirror gm/id 12, 66 uA, output skewed
 XC3 n3 vss sky130_fd_pr__cap_mim_m3_1 w=14.275 l=14.275 $ 1.78 pF with the gates and drains
 XC4 bq2 vss sky130_fd_pr__cap_mim_m3_1 w=79.49 l=79.49 $ 13.71 pF with the gates and drains
 

@@ -16,6 +16,9 @@ FINE_LEG_GAIN = 1.32
 FINE_UNIT_GAIN = 0.89
 COARSE_LEG_GAIN = (0.886, 0.967, 1.059)
 
+# share of the output stage and test driver bias taken from the reference, the rest follows the trim
+OUTPUT_FIXED = 0.5
+
 # mirror gate filter
 GATE_FILTER_RESISTANCE = 0.5e6
 GATE_FILTER_SEGMENTS = 2
@@ -45,6 +48,8 @@ def rows():
          "reason": "5 pf mirror gate filter"},
         {"device": "MSCSA, MSINJ, MSP", "type": "nfet_01v8", "w": reference_width, "l": 2.0, "m": 1, "reason": "10 ua sinks, copies of the reference"},
         {"device": "MPM, MP*", "type": "pfet_01v8", "w": snap(REFERENCE / source["id_w"]), "l": 1.0, "m": 1, "reason": "gm/id 8 at 10 ua"},
+        {"device": "MPOS, MPTD", "type": "pfet_01v8", "w": snap(REFERENCE * OUTPUT_FIXED / source["id_w"]), "l": 1.0, "m": 1,
+         "reason": f"fixed {OUTPUT_FIXED * 100:.0f} % of the output stage and driver bias"},
         {"device": "MFA0", "type": "nfet_01v8", "w": fine_width, "l": 2.0, "m": 1, "reason": "fine unit, four times the 4.4 ua output"},
     ]
     for index, step in enumerate(FINE_STEPS, start=1):
@@ -55,6 +60,14 @@ def rows():
     for index, (step, gain) in enumerate(zip(COARSE_STEPS, COARSE_LEG_GAIN), start=1):
         result.append({"device": f"MCB{index}", "type": "pfet_01v8", "w": snap(unit_width * step * gain), "l": 2.0, "m": 1,
                        "reason": f"+{step:.2f} of the coarse unit"})
+    # the output stage's peak delay moved from 15 to 24 ns over the corners, so the rest of its bias is
+    # a scaled copy of the coarse legs and follows the trim
+    share = 1 - OUTPUT_FIXED
+    result.append({"device": "MOCB0, MTCB0", "type": "pfet_01v8", "w": snap(unit_width * share), "l": 2.0, "m": 1,
+                   "reason": f"{share:.1f} of the coarse unit into os_ibn and td_ibn"})
+    for index, (step, gain) in enumerate(zip(COARSE_STEPS, COARSE_LEG_GAIN), start=1):
+        result.append({"device": f"MOCB{index}, MTCB{index}", "type": "pfet_01v8",
+                       "w": snap(unit_width * step * gain * share), "l": 2.0, "m": 1, "reason": f"{share:.1f} of MCB{index}"})
     result += [
         {"device": "MFS1..MFS3", "type": "nfet_01v8", "w": 1.0, "l": 0.15, "m": 1, "reason": "leg switches"},
         {"device": "MCS1..MCS3", "type": "pfet_01v8", "w": 2.0, "l": 0.15, "m": 1, "reason": "leg switches"},

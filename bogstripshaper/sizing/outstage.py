@@ -19,20 +19,21 @@ MILLER = 1.6e-12
 ZERO_OHM = 4e3
 BIAS_FILTER_OHM = 100e3
 BIAS_FILTER_CAP = 4e-12
-# the idle fade: nfets at the kit's longest length in series, near 0.19 MOhm each at tt; at w = 0.42 the
-# kit has no valid model bin at ss and 70 C
+# the idle fade: always-on nfets at the kit's longest length in series over one switch, near 0.19 MOhm
+# each at tt; at w = 0.42 the kit has no valid model bin at ss and 70 C
 FADE_OHM_PER_DEVICE = 0.19e6
-FADE_DEVICES = 12
-CLAMP_DELAY_CAP = 3e-12
+FADE_DEVICES = 11
+# the clamps apply once a copy of the diode carries less than this pull-up
+PULL_UP = 0.6e-6
 # res_high_po at w=0.35: body about 994 ohm per um of (l + 0.247) plus a 716 ohm head
 OHM_PER_UM = 994.0
 HEAD_OHM = 716.0
 # res_high_po at w=1: 325 ohm a square after a 300 ohm head
 SHEET_OHM = 325.0
 HEAD_OHM_WIDE = 299.5
-# pfet switch at fb = 0.89 V, slow_cold: about 43 kohm um
+# pfet switch at vx = 0.96 V, slow_cold: about 43 kohm um; at fb, 0.1 V lower, it barely conducted
 SWITCH_OHM_UM = 43e3
-SWITCH_WIDTH = 96.0
+SWITCH_WIDTH = 360.0
 
 
 def gm_id(table, length, current, width):
@@ -73,11 +74,11 @@ def rows():
         row("XM0", "nfet_01v8", 2.0, 0.5, f"diode, gm/id {gm_id(nfet, 0.5, REFERENCE, 2.0):.1f} at 10 ua"),
         row("XRb", "res_high_po", 0.35, poly_length(BIAS_FILTER_OHM), "bias line filter, 400 khz with xcb"),
         row("XCb", "cap_mim_m3_1", mim_side(BIAS_FILTER_CAP), mim_side(BIAS_FILTER_CAP), "4 pf bias filter and fade"),
-        row("XMBo1..12", "nfet_01v8", 0.5, 20.0,
-            f"{fade / 1e6:.0f} mohm in series, the bias fades in {fade * BIAS_FILTER_CAP * 1e6:.0f} us when idle"),
-        row("XMDn1..12", "nfet_01v8", 0.5, 20.0, "the same chain, late clamps"),
-        row("XCd", "cap_mim_m3_1", mim_side(CLAMP_DELAY_CAP), mim_side(CLAMP_DELAY_CAP),
-            f"3 pf, clamps trip near {0.7 * fade * CLAMP_DELAY_CAP * 1e6:.0f} us after en falls"),
+        row("XMBo1..11", "nfet_01v8", 0.5, 20.0,
+            f"{fade / 1e6:.1f} mohm always on, the bias fades in {fade * BIAS_FILTER_CAP * 1e6:.0f} us when idle"),
+        row("XMfd", "nfet_01v8", 0.5, 0.5, "fade switch below the chain"),
+        row("XMdt", "nfet_01v8", 2.0, 0.5, f"copy of the diode against a {PULL_UP * 1e6:.1f} ua pull-up"),
+        row("XMpu", "pfet_01v8", 0.5, 20.0, "pull-up of the late clamps"),
         row("XM5", "nfet_01v8", 16.0, 0.5, f"eight 2 um fingers, {TAIL * 1e6:.0f} ua tail"),
         row("XM1, XM2", "nfet_01v8", 40.0, 1.0,
             f"input pair, gm/id {gm_id(nfet, 1.0, half, 40.0):.1f}, gm {pair * 1e3:.2f} ms"),
@@ -86,7 +87,7 @@ def rows():
         row("XM7", "nfet_01v8", 18.0, 0.5, f"nine diode fingers, {SINK * 1e6:.0f} ua sink"),
         row("XM9", "nfet_01v8", 4.0, 0.15, "compensation switch at the level of n1, near 0.5 kohm"),
         row("XM12", "pfet_01v8", SWITCH_WIDTH, 0.15,
-            f"divider switch at fb in its own well, {switch:.0f} ohm at slow_cold, {switch / top * 100:.1f} % of the top"),
+            f"divider switch in its own well on vx, {switch:.0f} ohm at slow_cold, {switch / UNIT_OHM * 100:.1f} % of a unit"),
         row("XM8, XMb*, XMi*, XMd*", "nfet_01v8", 0.42, 0.15, "enable logic and idle clamps"),
         row("XCc", "cap_mim_m3_1", mim_side(MILLER), mim_side(MILLER),
             f"1.6 pf miller, closed loop near {closed_loop / 1e6:.0f} mhz"),

@@ -56,8 +56,10 @@ GM_ID_LOAD = 12
 # pfet mirrors of the nfet otas; gm/id 10 left the pairs 50 mV in saturation at slow_cold and moved the gain
 GM_ID_MIRROR = 12
 GM_ID_INPUT = 16
-# g r/2 below 1 keeps the shared tails' drop small enough for the pairs at vcm = 0.55 vdd at slow_cold
-DEGENERATION = 0.75
+# g r/2 below 1 keeps the shared tails' drop small enough for the pairs at vcm = 0.55 vdd at slow_cold;
+# at 0.75 the gm of the top trim codes ran into 2/r, so the trim lost its reach at ss, 70 C, res and
+# cap high (192 ns at test_out at code 15)
+DEGENERATION = 0.5
 DEGENERATION_INPUT = 1.0
 IBQ = 10e-6
 IBN = 10e-6
@@ -334,8 +336,10 @@ def ota_rows(name, gm, degeneration, corner="tt", kind="n"):
                         f"mirror gm/id {mirror_gm_id}, {current * 1e6:.0f} uA" + (", output skewed" if skew != 1 else ""),
                         fingers_for(load_width)))
     if shared:
+        # below a few hundred ohms the head of a 1 um strip leaves too short a body
+        strip = 1.0 if res_length(ohms / 2, 1.0) >= 1.0 else 2.0
         for side in (1, 2):
-            rows.append({"device": f"R{name}{side}", "type": "res_high_po", "w": 1.0, "l": res_length(ohms / 2, 1.0),
+            rows.append({"device": f"R{name}{side}", "type": "res_high_po", "w": strip, "l": res_length(ohms / 2, strip),
                          "m": 1, "ohms": ohms / 2,
                          "reason": f"{ohms / 2:.0f} ohm, half of g r/2 = {degeneration}, gm {gm * 1e3:.3f} mS"})
     else:
