@@ -37,7 +37,7 @@ XMd3p gone live vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd
 
 * first stage
 XM5 tail bias vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 $ 80 uA, eight diode units
-XM1 n1 in tail vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ gm/id near 17 at 40 uA; more area kicks bq2 at test_en edges
+XM1 n1 in tail vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ gm/id near 17 at 40 uA, area for 1/f
 XM2 n2 fb tail vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ pair with XM1
 XM3 n2 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ density of the first cut, n2 near 0.37 V at slow_cold
 XM4 n1 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ pair with XM3
