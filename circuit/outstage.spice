@@ -12,7 +12,7 @@ XMi2p enp enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2
 * over several us and the clamps apply only once it has gone
 XM0 ibn ibn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode of the trimmed bias, vov near 0.15
 XMbs ibn enp bs vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ carries no current
-XRb bs bias vss sky130_fd_pr__res_high_po w=0.35 l=99.6 $ 100 kOhm, with XCb a 200 kHz noise filter
+XRb bs bias vss sky130_fd_pr__res_high_po w=0.35 l=49.3 $ 50 kOhm, with XCb a 400 kHz noise filter and a 0.4 us turn-on
 XCb bias vss sky130_fd_pr__cap_mim_m3_1 w=63.1 l=63.1 $ 8 pF, halves the step of bias when the fade chain closes; settles within the 1.6 us before the first test pulse
 XMBo1 bias enb eb1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ eleven in series, near 2 MOhm; off while running, since with the chain on the bias the op did not converge at slow_cold
 XMBo2 eb1 vdd eb2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ series

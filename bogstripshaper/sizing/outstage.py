@@ -17,7 +17,7 @@ UNIT_OHM = 4e3
 CLOSED_LOOP = 9e6
 MILLER = 1.6e-12
 ZERO_OHM = 4e3
-BIAS_FILTER_OHM = 100e3
+BIAS_FILTER_OHM = 50e3
 BIAS_FILTER_CAP = 8e-12
 # the idle fade: nfets at the kit's longest length in series, near 0.19 MOhm each at tt, the top one and
 # the bottom switch off while running; at w = 0.42 the kit has no valid model bin at ss and 70 C
@@ -72,7 +72,7 @@ def rows():
 
     return [
         row("XM0", "nfet_01v8", 2.0, 0.5, f"diode, gm/id {gm_id(nfet, 0.5, REFERENCE, 2.0):.1f} at 10 ua"),
-        row("XRb", "res_high_po", 0.35, poly_length(BIAS_FILTER_OHM), "bias line filter, 200 khz with xcb"),
+        row("XRb", "res_high_po", 0.35, poly_length(BIAS_FILTER_OHM), "bias line filter, 400 khz with xcb, 0.4 us turn-on"),
         row("XCb", "cap_mim_m3_1", mim_side(BIAS_FILTER_CAP), mim_side(BIAS_FILTER_CAP), "8 pf bias filter and fade, halves the step when the chain closes"),
         row("XMBo1..11", "nfet_01v8", 0.5, 20.0,
             f"{fade / 1e6:.1f} mohm in series, the bias fades in {fade * BIAS_FILTER_CAP * 1e6:.0f} us when idle"),
