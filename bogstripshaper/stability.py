@@ -23,6 +23,7 @@ LOOPS = (
     ("driver", "outstage", "XM2", "xdriver", 1),
     ("holder", "blh", "XPa1", "xholder", 0),
     ("reference", "blh", "XNv2", "xholder", 0),
+    ("test_reference", "blh", "XNt2", "xholder", 1),
 )
 # the idle driver's loop is open at its divider, so its gain must stay below unity everywhere
 OPEN_LOOPS = (

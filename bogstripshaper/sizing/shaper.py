@@ -41,10 +41,12 @@ GM_UNIT = 0.5e-3
 GM_SECOND = 1.5
 # shared tails carry the pair's common current through the two halves of the degeneration resistor
 SHARED_TAIL = True
-# the input ota's nfet mirror is long and degenerated because its flicker noise dominated the shaper
+# the input ota's nfet mirror is long and degenerated because its flicker noise dominated the shaper;
+# gm/id 10 and a 150 mV drop put its diode so high that the pfet pair left saturation at the top code
+# at ss, 1.62 V, 70 C with res and cap high
 MIRROR_INPUT_L = 2.0
-GM_ID_MIRROR_INPUT = 10
-MIRROR_DROP = 0.15
+GM_ID_MIRROR_INPUT = 14
+MIRROR_DROP = 0.10
 # stage 1 and replica mirrors, same reason
 MIRROR_AMP_DROP = 0.2
 GM_ID_PAIR = 20
@@ -54,8 +56,10 @@ GM_ID_LOAD = 12
 # pfet mirrors of the nfet otas; gm/id 10 left the pairs 50 mV in saturation at slow_cold and moved the gain
 GM_ID_MIRROR = 12
 GM_ID_INPUT = 16
-# g r/2 below 1 keeps the shared tails' drop small enough for the pairs at vcm = 0.55 vdd at slow_cold
-DEGENERATION = 0.75
+# g r/2 below 1 keeps the shared tails' drop small enough for the pairs at vcm = 0.55 vdd at slow_cold;
+# at 0.75 the gm of the top trim codes ran into 2/r, so the trim lost its reach at ss, 70 C, res and
+# cap high (192 ns at test_out at code 15)
+DEGENERATION = 0.5
 DEGENERATION_INPUT = 1.0
 IBQ = 10e-6
 IBN = 10e-6
@@ -332,8 +336,10 @@ def ota_rows(name, gm, degeneration, corner="tt", kind="n"):
                         f"mirror gm/id {mirror_gm_id}, {current * 1e6:.0f} uA" + (", output skewed" if skew != 1 else ""),
                         fingers_for(load_width)))
     if shared:
+        # below a few hundred ohms the head of a 1 um strip leaves too short a body
+        strip = 1.0 if res_length(ohms / 2, 1.0) >= 1.0 else 2.0
         for side in (1, 2):
-            rows.append({"device": f"R{name}{side}", "type": "res_high_po", "w": 1.0, "l": res_length(ohms / 2, 1.0),
+            rows.append({"device": f"R{name}{side}", "type": "res_high_po", "w": strip, "l": res_length(ohms / 2, strip),
                          "m": 1, "ohms": ohms / 2,
                          "reason": f"{ohms / 2:.0f} ohm, half of g r/2 = {degeneration}, gm {gm * 1e3:.3f} mS"})
     else:
