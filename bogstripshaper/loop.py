@@ -10,12 +10,14 @@ from .measure import MeasureError
 def break_gate(netlist, subckt, device, probe="loop"):
     """Netlist text with the gate of one device in one subcircuit moved onto a probe.
 
-    The probe is a voltage source from the device's new gate net (the forward side) to the old
+    device is an instance name, or (drain, gate, source) nets for a drawn block whose extraction renames
+    its devices and splits them into fingers; every finger that matches is moved, drain and source
+    either way round. The probe is a voltage source from the new gate net (the forward side) to the old
     gate net and a current source into the new net, both zero at DC.
     """
     lines = netlist.splitlines()
     inside = False
-    found = None
+    found = []
     for index, line in enumerate(lines):
         words = line.split()
         if not words:
@@ -27,18 +29,24 @@ def break_gate(netlist, subckt, device, probe="loop"):
         if head.startswith(".ends"):
             inside = False
             continue
-        if inside and words[0] == device:
-            if found is not None:
-                raise MeasureError(f"{device} appears twice in {subckt}")
-            found = index
-    if found is None:
+        if not inside or len(words) < 5:
+            continue
+        if isinstance(device, str):
+            if words[0] == device:
+                if found:
+                    raise MeasureError(f"{device} appears twice in {subckt}")
+                found.append(index)
+        elif words[0][0] in "xX" and words[2] == device[1] and {words[1], words[3]} == {device[0], device[2]}:
+            found.append(index)
+    if not found:
         raise MeasureError(f"no device {device} in subcircuit {subckt}")
-    words = lines[found].split()
-    gate = words[2]
     forward = f"{probe}_gate"
-    words[2] = forward
-    lines[found] = " ".join(words)
-    lines[found + 1:found + 1] = [
+    gate = lines[found[0]].split()[2]
+    for index in found:
+        words = lines[index].split()
+        words[2] = forward
+        lines[index] = " ".join(words)
+    lines[found[0] + 1:found[0] + 1] = [
         f"v{probe} {forward} {gate} dc 0 ac {{{probe}_v}}",
         f"i{probe} 0 {forward} dc 0 ac {{{probe}_i}}",
     ]

@@ -12,13 +12,14 @@ from .measure import MeasureError, read_table
 from .spice import CHANNEL, Context, SimulationError, subcircuit
 from .trimmed import search_code
 
-# loop name, subcircuit, device whose gate is broken, instance in the channel, test_en
+# loop name, subcircuit, device whose gate is broken (by its nets in the drawn shaper), instance in the channel,
+# test_en
 LOOPS = (
     ("csa", "csa", "XM1", "xcsa", 0),
     ("csa_replica", "csa", "XR1", "xcsa", 0),
     ("shift_servo", "csa", "XE2", "xcsa", 0),
-    ("stage1", "shaper", "XMS1", "xshaper", 0),
-    ("replica", "shaper", "XMR1", "xshaper", 0),
+    ("stage1", "shaper", ("sd", "sum", "vdd"), "xshaper", 0),
+    ("replica", "shaper", ("rd", "rep", "vdd"), "xshaper", 0),
     ("output", "outstage", "XM2", "xoutput", 0),
     ("driver", "outstage", "XM2", "xdriver", 1),
     ("holder", "blh", "XPa1", "xholder", 0),

@@ -107,3 +107,15 @@ def test_inner_loop_held_down_by_an_outer_one():
     assert margin == pytest.approx(90 - np.degrees(np.arctan(0.1)), abs=1)
     with pytest.raises(MeasureError):
         phase_margin(frequency, -gain)
+
+
+def test_break_gate_by_nets_takes_every_finger():
+    netlist = (".subckt core a b out vdd\nx1 out a vdd vdd pfet w=1 l=1\nx2 vdd a out vdd pfet w=1 l=1\n"
+               "x3 out b vdd vdd pfet w=1 l=1\n.ends core\n")
+    patched = break_gate(netlist, "core", ("out", "a", "vdd"))
+    assert "x1 out loop_gate vdd vdd pfet" in patched
+    assert "x2 vdd loop_gate out vdd pfet" in patched
+    assert "x3 out b vdd vdd" in patched
+    assert patched.count("vloop loop_gate a") == 1
+    with pytest.raises(MeasureError):
+        break_gate(netlist, "core", ("out", "c", "vdd"))
