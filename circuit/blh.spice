@@ -48,6 +48,13 @@ XR2 vdd vxa vss sky130_fd_pr__res_high_po w=0.35 l=190.7 $ 191 kOhm, weight 0.52
 XR3 vxa vss vss sky130_fd_pr__res_high_po w=0.35 l=427.1 $ 426 kOhm, weight 0.235
 XCf vxa vss sky130_fd_pr__cap_mim_m3_1 w=44.45 l=44.45 $ 4 pF, 400 kHz noise filter
 
+* attenuator of the test reference, a copy of the one above
+* the test buffer's input kicks its own tap when the driver's divider switch closes; on a shared tap that kick reached out six times over
+XR4 hb vta vss sky130_fd_pr__res_high_po w=0.35 l=418.2 $ as XR1
+XR5 vdd vta vss sky130_fd_pr__res_high_po w=0.35 l=190.7 $ as XR2
+XR6 vta vss vss sky130_fd_pr__res_high_po w=0.35 l=427.1 $ as XR3
+XCft vta vss sky130_fd_pr__cap_mim_m3_1 w=44.45 l=44.45 $ as XCf
+
 * output stage reference buffer
 XRn ibn bn vss sky130_fd_pr__res_high_po w=0.35 l=200.2 $ noise filter of the buffer bias
 XCn bn vss sky130_fd_pr__cap_mim_m3_1 w=31.45 l=31.45 $ 2 pF, 400 kHz
@@ -63,7 +70,7 @@ XRv vx vc vss sky130_fd_pr__res_high_po w=0.35 l=2.1 $ 3 kOhm zero
 
 * test driver reference buffer, the same at a third of the current
 XN3 ts bn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA tail
-XNt1 t1 vxa ts vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ noise reaches test_out only
+XNt1 t1 vta ts vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ noise reaches test_out only
 XNt2 t2 vt ts vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ pair with XNt1
 XPt2 t2 t2 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ mirror
 XPt1 t1 t2 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ pair with XPt2
@@ -76,4 +83,5 @@ Cw_hold hold vss 10f $ wire estimate
 Cw_vx vx vss 30f $ wire estimate
 Cw_vt vt vss 30f $ wire estimate
 Cw_vxa vxa vss 10f $ wire estimate
+Cw_vta vta vss 10f $ wire estimate
 .ends blh

@@ -14,7 +14,7 @@ XM0 ibn ibn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps
 XMbs ibn enp bs vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ carries no current
 XRb bs bias vss sky130_fd_pr__res_high_po w=0.35 l=49.3 $ 50 kOhm, with XCb a 400 kHz noise filter and a 0.4 us turn-on
 XCb bias vss sky130_fd_pr__cap_mim_m3_1 w=63.1 l=63.1 $ 8 pF, halves the step of bias when the fade chain closes; settles within the 1.6 us before the first test pulse
-XMBo1 bias enb eb1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ eleven in series, near 2 MOhm; off while running, since with the chain on the bias the op did not converge at slow_cold
+XMBo1 bias enb eb1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ eleven in series, near 2 MOhm; only the top one is switched, so the chain's nodes sit at vss while running instead of floating
 XMBo2 eb1 vdd eb2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ series
 XMBo3 eb2 vdd eb3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ series
 XMBo4 eb3 vdd eb4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ series
@@ -24,8 +24,7 @@ XMBo7 eb6 vdd eb7 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.
 XMBo8 eb7 vdd eb8 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ series
 XMBo9 eb8 vdd eb9 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ series
 XMBo10 eb9 vdd eb10 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ series
-XMBo11 eb10 vdd eb11 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ series
-XMfd eb11 enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ fade switch
+XMBo11 eb10 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ series
 
 * late clamps
 XMdt dead bias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the diode, holds dead low until the bias current is near 6 %
@@ -33,7 +32,7 @@ XMpu dead vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.
 XMd2n live dead vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, little crowbar current on the slow input
 XMd2p live dead vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, as XMd2n
 XMd3n gone live vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, closes the divider switch at once
-XMd3p gone live vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ weak, opens the big switch slowly, which keeps vt and through the shared vxa also vx still
+XMd3p gone live vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ weak, opens the divider switch slowly, which keeps vt still
 
 * first stage
 XM5 tail bias vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 $ 80 uA, eight diode units
@@ -58,9 +57,11 @@ XR2 r1 r2 vss sky130_fd_pr__res_high_po w=1 l=11.13 $ unit
 XR3 r2 r3 vss sky130_fd_pr__res_high_po w=1 l=11.13 $ unit
 XR4 r3 r4 vss sky130_fd_pr__res_high_po w=1 l=11.13 $ unit
 XR5 r4 r5 vss sky130_fd_pr__res_high_po w=1 l=11.13 $ unit
-XR6 r5 fb vss sky130_fd_pr__res_high_po w=1 l=11.13 $ unit
-XR7 fb nb vss sky130_fd_pr__res_high_po w=1 l=11.13 $ unit
-XM12 nb gone vx vx sky130_fd_pr__pfet_01v8 w=360 l=0.15 nf=24 ad=52.2 as=56.55 pd=366.96 ps=397.54 $ own well on vx, the highest level in the divider; 0.12 kOhm at slow_cold
+XR6 r5 ns vss sky130_fd_pr__res_high_po w=1 l=11.13 $ unit
+XR7 fb vx vss sky130_fd_pr__res_high_po w=1 l=11.13 $ unit
+* the divider opens below the top leg, so an idle driver leaves only R1 to R6 and one junction on the bus,
+* not the input gate at fb; there the switch adds to 24 kOhm instead of 4 kOhm
+XM12 ns gone fb fb sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=16 ad=34.8 as=39.15 pd=244.6 ps=275.2 $ own well on fb; 0.56 kOhm at slow_cold, gain +2 %, 60 Ohm at tt; drains on the bus side
 
 Cw_out out vss 20f $ wire estimate
 Cw_n1 n1 vss 5f $ wire estimate

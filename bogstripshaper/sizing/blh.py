@@ -58,6 +58,8 @@ def rows():
         row("XR2", "res_high_po", 0.35, poly_length(ATTENUATOR_OHM / supply_weight), f"weight {supply_weight:.3f} of vdd"),
         row("XR3", "res_high_po", 0.35, poly_length(ATTENUATOR_OHM / ground_weight), f"weight {ground_weight:.3f} to ground"),
         row("XCf", "cap_mim_m3_1", mim_side(filter_cap), mim_side(filter_cap), "4 pf, 400 khz filter of attenuator noise"),
+        row("XR4..XR6, XCft", "res_high_po", 0.35, poly_length(ATTENUATOR_OHM / VX_WEIGHT),
+            "copy of the attenuator for the vt buffer, whose input kick must not reach vx"),
         row("XRm1", "res_high_po", 0.35, poly_length((1 - MID) * MID_DIVIDER_OHM), f"reset level {MID} vdd"),
         row("XRm2", "res_high_po", 0.35, poly_length(MID * MID_DIVIDER_OHM), "reset level divider"),
         row("XRn", "res_high_po", 0.35, poly_length(BIAS_FILTER_OHM), "buffer bias filter, 400 khz with xcn"),

@@ -19,8 +19,8 @@ MILLER = 1.6e-12
 ZERO_OHM = 4e3
 BIAS_FILTER_OHM = 50e3
 BIAS_FILTER_CAP = 8e-12
-# the idle fade: nfets at the kit's longest length in series, near 0.19 MOhm each at tt, the top one and
-# the bottom switch off while running; at w = 0.42 the kit has no valid model bin at ss and 70 C
+# the idle fade: nfets at the kit's longest length in series, near 0.19 MOhm each at tt; only the top one is
+# switched, so the chain's nodes are pulled to vss while running; at w = 0.42 the kit has no valid model bin at ss and 70 C
 FADE_OHM_PER_DEVICE = 0.19e6
 FADE_DEVICES = 11
 # the clamps apply once a copy of the diode carries less than this pull-up
@@ -31,9 +31,10 @@ HEAD_OHM = 716.0
 # res_high_po at w=1: 325 ohm a square after a 300 ohm head
 SHEET_OHM = 325.0
 HEAD_OHM_WIDE = 299.5
-# pfet switch at vx = 0.96 V, slow_cold: about 43 kohm um; at fb, 0.1 V lower, it barely conducted
-SWITCH_OHM_UM = 43e3
-SWITCH_WIDTH = 360.0
+# pfet switch in its own well at fb (0.55 vdd): about 134 kohm um at slow_cold, 14 kohm um at tt; it sits in
+# the top leg, so its resistance counts against 24 kohm, and the idle bus sees neither fb nor the input gate
+SWITCH_OHM_UM = 134e3
+SWITCH_WIDTH = 240.0
 
 
 def gm_id(table, length, current, width):
@@ -76,7 +77,6 @@ def rows():
         row("XCb", "cap_mim_m3_1", mim_side(BIAS_FILTER_CAP), mim_side(BIAS_FILTER_CAP), "8 pf bias filter and fade, halves the step when the chain closes"),
         row("XMBo1..11", "nfet_01v8", 0.5, 20.0,
             f"{fade / 1e6:.1f} mohm in series, the bias fades in {fade * BIAS_FILTER_CAP * 1e6:.0f} us when idle"),
-        row("XMfd", "nfet_01v8", 0.5, 0.5, "fade switch below the chain"),
         row("XMdt", "nfet_01v8", 2.0, 0.5, f"copy of the diode against a {PULL_UP * 1e6:.1f} ua pull-up"),
         row("XMpu", "pfet_01v8", 0.5, 20.0, "pull-up of the late clamps"),
         row("XMd3p", "pfet_01v8", 0.5, 20.0, "weak pull-up, opens the divider switch slowly"),
@@ -88,7 +88,8 @@ def rows():
         row("XM7", "nfet_01v8", 18.0, 0.5, f"nine diode fingers, {SINK * 1e6:.0f} ua sink"),
         row("XM9", "nfet_01v8", 4.0, 0.15, "compensation switch at the level of n1, near 0.5 kohm"),
         row("XM12", "pfet_01v8", SWITCH_WIDTH, 0.15,
-            f"divider switch in its own well on vx, {switch:.0f} ohm at slow_cold, {switch / UNIT_OHM * 100:.1f} % of a unit"),
+            f"divider switch below the top leg in its own well on fb, {switch:.0f} ohm at slow_cold, "
+            f"gain {switch / (GAIN * UNIT_OHM) * 100:+.1f} %"),
         row("XM8, XMb*, XMi*, XMd*", "nfet_01v8", 0.42, 0.15, "enable logic and idle clamps"),
         row("XCc", "cap_mim_m3_1", mim_side(MILLER), mim_side(MILLER),
             f"1.6 pf miller, closed loop near {closed_loop / 1e6:.0f} mhz"),
