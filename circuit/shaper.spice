@@ -47,15 +47,15 @@ XRRB rtap vss vss sky130_fd_pr__res_high_po w=1 l=60.31 $ divider bottom 20 kohm
 XCRF rtap vss sky130_fd_pr__cap_mim_m3_1 w=70.71 l=70.71 $ replica tap noise filter
 
 * biquad 1
-XMA1 ad rtap as1 as1 sky130_fd_pr__pfet_01v8 w=188.405 l=0.5 nf=19 ad=28.757 as=28.757 pd=204.12 ps=204.12 $ gm/id 16, 66 uA, g 0.90 mS
-XMA2 n1 tap as2 as2 sky130_fd_pr__pfet_01v8 w=188.405 l=0.5 nf=19 ad=28.757 as=28.757 pd=204.12 ps=204.12 $ gm/id 16, 66 uA, g 0.90 mS
-XRA as1 as2 vss sky130_fd_pr__res_high_po w=1 l=5.685 $ 2229 ohm, g r/2 = 1.0, gm 0.449 mS
-XMA3 as1 pbq vdd vdd sky130_fd_pr__pfet_01v8 w=376.39 l=1 nf=38 ad=54.577 as=57.449 pd=387.41 ps=407.80 $ split tail gm/id 16, 66 uA
-XMA4 as2 pbq vdd vdd sky130_fd_pr__pfet_01v8 w=376.39 l=1 nf=38 ad=54.577 as=57.449 pd=387.41 ps=407.80 $ split tail gm/id 16, 66 uA
-XMA5 ad ad am5 vss sky130_fd_pr__nfet_01v8 w=59.155 l=2 nf=6 ad=8.577 as=11.437 pd=60.89 ps=81.19 $ mirror gm/id 14, 66 uA, low diode for the pair at the top code
-XMA6 n1 ad am6 vss sky130_fd_pr__nfet_01v8 w=59.155 l=2 nf=6 ad=8.577 as=11.437 pd=60.89 ps=81.19 $ mirror gm/id 14, 66 uA
-XRA5 am5 vss vss sky130_fd_pr__res_high_po w=1 l=3.52 $ mirror degeneration, 100 mV
-XRA6 am6 vss vss sky130_fd_pr__res_high_po w=1 l=3.52 $ mirror degeneration, 100 mV
+XMA1 ad rtap as1 as1 sky130_fd_pr__pfet_01v8 w=141.305 l=0.5 nf=15 ad=21.855 as=21.855 pd=155.37 ps=155.37 $ gm/id 16, 49 uA, g 0.67 mS
+XMA2 n1 tap as2 as2 sky130_fd_pr__pfet_01v8 w=141.305 l=0.5 nf=15 ad=21.855 as=21.855 pd=155.37 ps=155.37 $ gm/id 16, 49 uA, g 0.67 mS
+XRA as1 as2 vss sky130_fd_pr__res_high_po w=1 l=3.4 $ 1486 ohm, g r/2 = 0.5, gm 0.449 mS
+XMA3 as1 pbq vdd vdd sky130_fd_pr__pfet_01v8 w=282.295 l=1 nf=29 ad=42.344 as=42.344 pd=300.73 ps=300.73 $ split tail gm/id 16, 49 uA
+XMA4 as2 pbq vdd vdd sky130_fd_pr__pfet_01v8 w=282.295 l=1 nf=29 ad=42.344 as=42.344 pd=300.73 ps=300.73 $ split tail gm/id 16, 49 uA
+XMA5 ad ad am5 vss sky130_fd_pr__nfet_01v8 w=44.37 l=2 nf=5 ad=7.720 as=7.720 pd=54.98 ps=54.98 $ mirror gm/id 14, 49 uA, low diode for the pair at the top code
+XMA6 n1 ad am6 vss sky130_fd_pr__nfet_01v8 w=44.37 l=2 nf=5 ad=7.720 as=7.720 pd=54.98 ps=54.98 $ mirror gm/id 14, 49 uA
+XRA5 am5 vss vss sky130_fd_pr__res_high_po w=1 l=5.08 $ mirror degeneration, 100 mV
+XRA6 am6 vss vss sky130_fd_pr__res_high_po w=1 l=5.08 $ mirror degeneration, 100 mV
 XMD1 dd vcm ds1 vss sky130_fd_pr__nfet_01v8 w=93.135 l=1 nf=10 ad=13.505 as=16.205 pd=96.03 ps=115.24 $ gm/id 20, 36 uA, g 0.62 mS
 XMD2 n1 n1 ds2 vss sky130_fd_pr__nfet_01v8 w=93.135 l=1 nf=10 ad=13.505 as=16.205 pd=96.03 ps=115.24 $ gm/id 20, 36 uA, g 0.62 mS
 XRD1 ds1 dt vss sky130_fd_pr__res_high_po w=1 l=1.325 $ 811 ohm, half of g r/2 = 0.5, gm 0.411 mS
@@ -80,8 +80,8 @@ XMC3 ct ibq vss vss sky130_fd_pr__nfet_01v8 w=302.105 l=1 nf=31 ad=45.218 as=45.
 XMC4 ct ibq vss vss sky130_fd_pr__nfet_01v8 w=302.105 l=1 nf=31 ad=45.218 as=45.218 pd=321.13 ps=321.13 $ half of the shared tail gm/id 22, 44 uA
 XMC5 cd cd vdd vdd sky130_fd_pr__pfet_01v8 w=63.555 l=1 nf=7 ad=10.532 as=10.532 pd=74.95 ps=74.95 $ mirror gm/id 12, 44 uA
 XMC6 b1 cd vdd vdd sky130_fd_pr__pfet_01v8 w=65.465 l=1 nf=7 ad=10.848 as=10.848 pd=77.14 ps=77.14 $ mirror gm/id 12, 44 uA, output skewed
-XC1 n1 vss sky130_fd_pr__cap_mim_m3_1 w=14.275 l=14.275 m=37 $ 15.5 pF in units of c3, 16.4 pF with the gates and drains
-XC2 b1 vss sky130_fd_pr__cap_mim_m3_1 w=14.275 l=14.275 m=37 $ 15.5 pF in units of c3, 16.4 pF with the gates and drains
+XC1 n1 vss sky130_fd_pr__cap_mim_m3_1 w=14.275 l=14.275 m=34 $ 14.2 pF in units of c3, 15.1 pF with the gates and drains
+XC2 b1 vss sky130_fd_pr__cap_mim_m3_1 w=14.275 l=14.275 m=34 $ 14.2 pF in units of c3, 15.1 pF with the gates and drains
 
 * biquad 2
 XME1 ed b1 es1 vss sky130_fd_pr__nfet_01v8 w=188.9 l=1 nf=19 ad=28.832 as=28.832 pd=204.64 ps=204.64 $ gm/id 20, 73 uA, g 1.25 mS
@@ -117,7 +117,7 @@ XMG4 gt ibq vss vss sky130_fd_pr__nfet_01v8 w=453.16 l=1 nf=46 ad=65.708 as=68.5
 XMG5 gd gd vdd vdd sky130_fd_pr__pfet_01v8 w=95.335 l=1 nf=10 ad=13.824 as=16.588 pd=98.23 ps=117.88 $ mirror gm/id 12, 66 uA
 XMG6 bq2 gd vdd vdd sky130_fd_pr__pfet_01v8 w=98.195 l=1 nf=10 ad=14.238 as=17.086 pd=101.09 ps=121.31 $ mirror gm/id 12, 66 uA, output skewed
 XC3 n3 vss sky130_fd_pr__cap_mim_m3_1 w=14.275 l=14.275 $ 1.78 pF with the gates and drains
-XC4 bq2 vss sky130_fd_pr__cap_mim_m3_1 w=14.275 l=14.275 m=30 $ 12.6 pF in units of c3, 13.6 pF with the gates and drains
+XC4 bq2 vss sky130_fd_pr__cap_mim_m3_1 w=14.275 l=14.275 m=27 $ 11.3 pF in units of c3, 12.3 pF with the gates and drains
 
 * bias
 XMBQ ibq ibq vss vss sky130_fd_pr__nfet_01v8 w=68.88 l=1 nf=7 ad=11.414 as=11.414 pd=81.04 ps=81.04 $ ibq diode, tail density

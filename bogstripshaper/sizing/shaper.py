@@ -60,7 +60,9 @@ GM_ID_INPUT = 16
 # at 0.75 the gm of the top trim codes ran into 2/r, so the trim lost its reach at ss, 70 C, res and
 # cap high (192 ns at test_out at code 15)
 DEGENERATION = 0.5
-DEGENERATION_INPUT = 1.0
+# the input ota at the units' degeneration: at 1.0 its gm rose more slowly with the trimmed current than
+# the feedback ota's, and biquad 1's dc gain fell about 5 % at slow_cold
+DEGENERATION_INPUT = 0.5
 IBQ = 10e-6
 IBN = 10e-6
 DIVIDER = 0.5
@@ -191,7 +193,7 @@ def corner_gain(poles=None, degeneration_input=DEGENERATION_INPUT):
     """Gain at the kit corners after the trim restores the peaking time, relative to tt.
 
     The trim scales every biquad gm by k. The input ota's gm follows 1/R in part through its
-    heavier degeneration, which moves the first biquad's dc gain by y(dK + dR), y = (1-x)/(1+x).
+    degeneration x, which moves the first biquad's dc gain by y(dK + dR), y = (1-x)/(1+x).
     """
     poles = poles or place()
     w1, w2, q1, q2 = poles["w1"], poles["w2"], poles["q1"], poles["q2"]
