@@ -47,23 +47,23 @@ XRRB rtap vss vss sky130_fd_pr__res_high_po w=1 l=60.31 $ divider bottom 20 kohm
 XCRF rtap vss sky130_fd_pr__cap_mim_m3_1 w=70.71 l=70.71 $ replica tap noise filter
 
 * biquad 1
-XMA1 ad rtap as1 as1 sky130_fd_pr__pfet_01v8 w=141.305 l=0.5 nf=15 ad=21.855 as=21.855 pd=155.37 ps=155.37 $ gm/id 16, 49 uA, g 0.67 mS
-XMA2 n1 tap as2 as2 sky130_fd_pr__pfet_01v8 w=141.305 l=0.5 nf=15 ad=21.855 as=21.855 pd=155.37 ps=155.37 $ gm/id 16, 49 uA, g 0.67 mS
-XRA as1 as2 vss sky130_fd_pr__res_high_po w=1 l=3.4 $ 1486 ohm, g r/2 = 0.5, gm 0.449 mS
-XMA3 as1 pbq vdd vdd sky130_fd_pr__pfet_01v8 w=282.295 l=1 nf=29 ad=42.344 as=42.344 pd=300.73 ps=300.73 $ split tail gm/id 16, 49 uA
-XMA4 as2 pbq vdd vdd sky130_fd_pr__pfet_01v8 w=282.295 l=1 nf=29 ad=42.344 as=42.344 pd=300.73 ps=300.73 $ split tail gm/id 16, 49 uA
-XMA5 ad ad am5 vss sky130_fd_pr__nfet_01v8 w=44.37 l=2 nf=5 ad=7.720 as=7.720 pd=54.98 ps=54.98 $ mirror gm/id 14, 49 uA, low diode for the pair at the top code
-XMA6 n1 ad am6 vss sky130_fd_pr__nfet_01v8 w=44.37 l=2 nf=5 ad=7.720 as=7.720 pd=54.98 ps=54.98 $ mirror gm/id 14, 49 uA
-XRA5 am5 vss vss sky130_fd_pr__res_high_po w=1 l=5.08 $ mirror degeneration, 100 mV
-XRA6 am6 vss vss sky130_fd_pr__res_high_po w=1 l=5.08 $ mirror degeneration, 100 mV
-XMD1 dd vcm ds1 vss sky130_fd_pr__nfet_01v8 w=93.135 l=1 nf=10 ad=13.505 as=16.205 pd=96.03 ps=115.24 $ gm/id 20, 36 uA, g 0.62 mS
-XMD2 n1 n1 ds2 vss sky130_fd_pr__nfet_01v8 w=93.135 l=1 nf=10 ad=13.505 as=16.205 pd=96.03 ps=115.24 $ gm/id 20, 36 uA, g 0.62 mS
-XRD1 ds1 dt vss sky130_fd_pr__res_high_po w=1 l=1.325 $ 811 ohm, half of g r/2 = 0.5, gm 0.411 mS
-XRD2 ds2 dt vss sky130_fd_pr__res_high_po w=1 l=1.325 $ 811 ohm, half of g r/2 = 0.5, gm 0.411 mS
-XMD3 dt ibq vss vss sky130_fd_pr__nfet_01v8 w=248.26 l=1 nf=25 ad=37.438 as=37.438 pd=265.73 ps=265.73 $ half of the shared tail gm/id 22, 36 uA
-XMD4 dt ibq vss vss sky130_fd_pr__nfet_01v8 w=248.26 l=1 nf=25 ad=37.438 as=37.438 pd=265.73 ps=265.73 $ half of the shared tail gm/id 22, 36 uA
-XMD5 dd dd vdd vdd sky130_fd_pr__pfet_01v8 w=52.23 l=1 nf=6 ad=7.573 as=10.098 pd=53.97 ps=71.96 $ mirror gm/id 12, 36 uA
-XMD6 n1 dd vdd vdd sky130_fd_pr__pfet_01v8 w=53.795 l=1 nf=6 ad=7.800 as=10.400 pd=55.53 ps=74.05 $ mirror gm/id 12, 36 uA, output skewed
+XMA1 ad rtap as1 as1 sky130_fd_pr__pfet_01v8 w=132.475 l=0.5 nf=14 ad=19.209 as=21.953 pd=136.53 ps=156.04 $ gm/id 16, 46 uA, g 0.63 mS
+XMA2 n1 tap as2 as2 sky130_fd_pr__pfet_01v8 w=132.475 l=0.5 nf=14 ad=19.209 as=21.953 pd=136.53 ps=156.04 $ gm/id 16, 46 uA, g 0.63 mS
+XRA as1 as2 vss sky130_fd_pr__res_high_po w=1 l=3.705 $ 1585 ohm, g r/2 = 0.5, gm 0.421 mS
+XMA3 as1 pbq vdd vdd sky130_fd_pr__pfet_01v8 w=264.655 l=1 nf=27 ad=39.796 as=39.796 pd=282.58 ps=282.58 $ split tail gm/id 16, 46 uA
+XMA4 as2 pbq vdd vdd sky130_fd_pr__pfet_01v8 w=264.655 l=1 nf=27 ad=39.796 as=39.796 pd=282.58 ps=282.58 $ split tail gm/id 16, 46 uA
+XMA5 ad ad am5 vss sky130_fd_pr__nfet_01v8 w=41.595 l=2 nf=5 ad=7.238 as=7.238 pd=51.65 ps=51.65 $ mirror gm/id 14, 46 uA, low diode for the pair at the top code
+XMA6 n1 ad am6 vss sky130_fd_pr__nfet_01v8 w=41.595 l=2 nf=5 ad=7.238 as=7.238 pd=51.65 ps=51.65 $ mirror gm/id 14, 46 uA
+XRA5 am5 vss vss sky130_fd_pr__res_high_po w=1 l=5.495 $ mirror degeneration, 100 mV
+XRA6 am6 vss vss sky130_fd_pr__res_high_po w=1 l=5.495 $ mirror degeneration, 100 mV
+XMD1 dd vcm ds1 vss sky130_fd_pr__nfet_01v8 w=88.715 l=1 nf=9 ad=14.293 as=14.293 pd=101.47 ps=101.47 $ gm/id 20, 34 uA, g 0.59 mS
+XMD2 n1 n1 ds2 vss sky130_fd_pr__nfet_01v8 w=88.715 l=1 nf=9 ad=14.293 as=14.293 pd=101.47 ps=101.47 $ gm/id 20, 34 uA, g 0.59 mS
+XRD1 ds1 dt vss sky130_fd_pr__res_high_po w=1 l=1.45 $ 852 ohm, half of g r/2 = 0.5, gm 0.391 mS
+XRD2 ds2 dt vss sky130_fd_pr__res_high_po w=1 l=1.45 $ 852 ohm, half of g r/2 = 0.5, gm 0.391 mS
+XMD3 dt ibq vss vss sky130_fd_pr__nfet_01v8 w=236.465 l=1 nf=24 ad=34.287 as=37.145 pd=243.43 ps=263.71 $ half of the shared tail gm/id 22, 34 uA
+XMD4 dt ibq vss vss sky130_fd_pr__nfet_01v8 w=236.465 l=1 nf=24 ad=34.287 as=37.145 pd=243.43 ps=263.71 $ half of the shared tail gm/id 22, 34 uA
+XMD5 dd dd vdd vdd sky130_fd_pr__pfet_01v8 w=49.745 l=1 nf=5 ad=8.656 as=8.656 pd=61.43 ps=61.43 $ mirror gm/id 12, 34 uA
+XMD6 n1 dd vdd vdd sky130_fd_pr__pfet_01v8 w=51.24 l=1 nf=5 ad=8.916 as=8.916 pd=63.23 ps=63.23 $ mirror gm/id 12, 34 uA, output skewed
 XMB1 bd vcm bs1 vss sky130_fd_pr__nfet_01v8 w=56.67 l=1 nf=6 ad=8.217 as=10.956 pd=58.41 ps=77.88 $ gm/id 20, 22 uA, g 0.38 mS
 XMB2 n1 b1 bs2 vss sky130_fd_pr__nfet_01v8 w=56.67 l=1 nf=6 ad=8.217 as=10.956 pd=58.41 ps=77.88 $ gm/id 20, 22 uA, g 0.38 mS
 XRB1 bs1 bt vss sky130_fd_pr__res_high_po w=1 l=2.93 $ 1333 ohm, half of g r/2 = 0.5, gm 0.250 mS
@@ -84,14 +84,14 @@ XC1 n1 vss sky130_fd_pr__cap_mim_m3_1 w=14.275 l=14.275 m=34 $ 14.2 pF in units 
 XC2 b1 vss sky130_fd_pr__cap_mim_m3_1 w=14.275 l=14.275 m=34 $ 14.2 pF in units of c3, 15.1 pF with the gates and drains
 
 * biquad 2
-XME1 ed b1 es1 vss sky130_fd_pr__nfet_01v8 w=188.9 l=1 nf=19 ad=28.832 as=28.832 pd=204.64 ps=204.64 $ gm/id 20, 73 uA, g 1.25 mS
-XME2 n3 vcm es2 vss sky130_fd_pr__nfet_01v8 w=188.9 l=1 nf=19 ad=28.832 as=28.832 pd=204.64 ps=204.64 $ gm/id 20, 73 uA, g 1.25 mS
-XRE1 es1 et vss sky130_fd_pr__res_high_po w=2 l=1.225 $ 400 ohm, half of g r/2 = 0.5, gm 0.833 mS
-XRE2 es2 et vss sky130_fd_pr__res_high_po w=2 l=1.225 $ 400 ohm, half of g r/2 = 0.5, gm 0.833 mS
-XME3 et ibq vss vss sky130_fd_pr__nfet_01v8 w=503.515 l=1 nf=51 ad=74.441 as=74.441 pd=528.47 ps=528.47 $ half of the shared tail gm/id 22, 73 uA
-XME4 et ibq vss vss sky130_fd_pr__nfet_01v8 w=503.515 l=1 nf=51 ad=74.441 as=74.441 pd=528.47 ps=528.47 $ half of the shared tail gm/id 22, 73 uA
-XME5 ed ed vdd vdd sky130_fd_pr__pfet_01v8 w=105.93 l=1 nf=11 ad=16.756 as=16.756 pd=119.04 ps=119.04 $ mirror gm/id 12, 73 uA
-XME6 n3 ed vdd vdd sky130_fd_pr__pfet_01v8 w=109.105 l=1 nf=11 ad=17.258 as=17.258 pd=122.50 ps=122.50 $ mirror gm/id 12, 73 uA, output skewed
+XME1 ed b1 es1 vss sky130_fd_pr__nfet_01v8 w=189.015 l=1 nf=19 ad=28.850 as=28.850 pd=204.76 ps=204.76 $ gm/id 20, 73 uA, g 1.25 mS
+XME2 n3 vcm es2 vss sky130_fd_pr__nfet_01v8 w=189.015 l=1 nf=19 ad=28.850 as=28.850 pd=204.76 ps=204.76 $ gm/id 20, 73 uA, g 1.25 mS
+XRE1 es1 et vss sky130_fd_pr__res_high_po w=2 l=1.225 $ 400 ohm, half of g r/2 = 0.5, gm 0.834 mS
+XRE2 es2 et vss sky130_fd_pr__res_high_po w=2 l=1.225 $ 400 ohm, half of g r/2 = 0.5, gm 0.834 mS
+XME3 et ibq vss vss sky130_fd_pr__nfet_01v8 w=503.815 l=1 nf=51 ad=74.486 as=74.486 pd=528.77 ps=528.77 $ half of the shared tail gm/id 22, 73 uA
+XME4 et ibq vss vss sky130_fd_pr__nfet_01v8 w=503.815 l=1 nf=51 ad=74.486 as=74.486 pd=528.77 ps=528.77 $ half of the shared tail gm/id 22, 73 uA
+XME5 ed ed vdd vdd sky130_fd_pr__pfet_01v8 w=105.99 l=1 nf=11 ad=16.766 as=16.766 pd=119.11 ps=119.11 $ mirror gm/id 12, 73 uA
+XME6 n3 ed vdd vdd sky130_fd_pr__pfet_01v8 w=109.17 l=1 nf=11 ad=17.269 as=17.269 pd=122.57 ps=122.57 $ mirror gm/id 12, 73 uA, output skewed
 XMH1 hd vcm hs1 vss sky130_fd_pr__nfet_01v8 w=170.01 l=1 nf=18 ad=24.651 as=27.390 pd=175.23 ps=194.70 $ gm/id 20, 66 uA, g 1.13 mS
 XMH2 n3 bq2 hs2 vss sky130_fd_pr__nfet_01v8 w=170.01 l=1 nf=18 ad=24.651 as=27.390 pd=175.23 ps=194.70 $ gm/id 20, 66 uA, g 1.13 mS
 XRH1 hs1 ht vss sky130_fd_pr__res_high_po w=2 l=1.5 $ 444 ohm, half of g r/2 = 0.5, gm 0.750 mS

@@ -25,9 +25,12 @@ C_S = 1e-12
 CSA_GAIN = 1 / CF
 TARGET_BQ2 = 15.5e-3 / 7
 SWING_LIMIT = 80e-3
+# first pair's q above the placement: tau_0 is not trimmed, and at slow_cold (res and cap high) the
+# placed q left 22 % of the peak at twice the peaking time
+Q1_RAISE = 1.05
 # simulated over ideal gain, taken at tt with the csa block and the output stage; the csa reaches 2.3 mV/fC
 # at 50 pF and the output stage about 6.6, and the value centers the trimmed gain at out between the corners
-GAIN_TRIM = 1.09721
+GAIN_TRIM = 1.054
 CHARGE_MAX = 40
 
 # kit corner factors of res_high_po and cap_mim_m3_1 with temperature, from a 100-square resistor
@@ -225,7 +228,7 @@ def network(poles=None):
     gm = {"b": 0.5 * GM_UNIT, "c": GM_UNIT, "d": GM_UNIT, "h": second, "g": second}
     # first biquad: equal capacitors, q set by the half-size feedback ota
     c1 = c2 = math.sqrt(gm["b"] * gm["c"]) / w1
-    gm["d"] = math.sqrt(gm["b"] * gm["c"]) / poles["q1"]
+    gm["d"] = math.sqrt(gm["b"] * gm["c"]) / (poles["q1"] * Q1_RAISE)
     # second biquad: damping by a double ota and the capacitor ratio
     ratio = (poles["q2"] * DAMPING_SECOND) ** 2
     c4 = math.sqrt(gm["h"] * gm["g"] / ratio) / w2
