@@ -12,9 +12,9 @@ from .spice import Context, SimulationError
 from .trim import search
 
 TARGET_NS = 170.0
-# test_out peaks later than out for the same charge, by 4.1, 7.1 and 5.3 ns at tt, slow_cold and
+# test_out peaks later than out for the same charge, by 4.4, 7.4 and 6.4 ns at tt, slow_cold and
 # fast_hot on the extracted shaper (trim bench); the constant centres out between them
-TEST_PATH_NS = 5.5
+TEST_PATH_NS = 5.9
 INL_CHARGES = (2, 5, 10, 20, 30, 40)
 # differential inputs of the biquads' OTAs: input, damping and feedback, integrators
 OTA_INPUTS = (
