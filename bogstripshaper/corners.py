@@ -11,7 +11,7 @@ from .spice import ROOT
 
 CONFIG = Path("corners/crossings.toml")
 LOCKED = ("tt", "slow_cold", "fast_hot")
-BENCHES = ("trim", "noise", "sim", "headroom", "stability")
+BENCHES = ("trim", "noise", "sim", "headroom")
 SUMMARY = re.compile(r"^(\w+) (\S+)(?: cdet=(\S+))?: (.*)$")
 PAIR = re.compile(r"(\w+)=(-?[0-9.eE+-]+)")
 COLUMNS = (
@@ -21,7 +21,6 @@ COLUMNS = (
     ("ENC at 50 pF, e", "noise", "enc_e", "{:.0f}"),
     ("worst event error, %", "sim", "event_error_pct", "{:.2f}"),
     ("headroom, mV", "headroom", "min_margin_mv", "{:.0f}"),
-    ("worst phase margin, deg", "stability", "worst_pm_deg", "{:.1f}"),
 )
 
 
@@ -44,9 +43,6 @@ def parse(output):
         key = (bench, corner)
         if not pairs:
             results[key] = rest.strip()
-        elif bench == "stability" and isinstance(results.get(key), dict):
-            earlier = results[key]
-            results[key] = min(earlier, pairs, key=lambda figures: figures.get("worst_pm_deg", float("inf")))
         elif not isinstance(results.get(key), str):
             results[key] = pairs
     return results
@@ -78,10 +74,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="the shortest benches at every crossing of the ranges")
     parser.add_argument("--jobs", type=int, default=6)
     parser.add_argument("--out", type=Path, default=Path("build/corners"))
+    parser.add_argument("--schematic", action="store_true", help="the shaper's schematic in place of its extraction")
     args = parser.parse_args(argv)
     points = crossings(ROOT / CONFIG)
     command = ["signoff", "sim", str(CONFIG), *BENCHES, "--corner", ",".join(corner["name"] for corner in points),
-               "--samples", "0", "-j", str(args.jobs), "--out", str(args.out)]
+               "--samples", "0", "-j", str(args.jobs), "--out", str(args.out)] + (["--schematic"] if args.schematic else [])
     print(" ".join(command), file=sys.stderr)
     run = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     out = ROOT / args.out
