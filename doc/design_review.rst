@@ -189,14 +189,21 @@ F6) changed the CSA and the references, and a check of that revised plan found G
      - An nfet_01v8 follower with its body on vss shifts about 0.88 V at every corner, which puts the
        CSA's high-impedance node above vdd at tt.
      - high
-     - The node rests about 0.42 V below vdd with a shift that tracks the input device's V_SG.
+     - The high node rests at a divider tap below vdd (0.47 to 0.52 V below it at 1.62 V, 0.56 V at
+       1.8 V, 0.62 to 0.65 V at 1.98 V, so the load keeps its room at the low supply), and a native
+       follower over a poly drop, whose current a servo sets from a replica, shifts it to the input's
+       level at every corner.
      - headroom bench at every corner and in make corners
    * - G2
      - The in-loop shifter driving the PZC's 2.6 pF puts a pole near 122 MHz against a 137 MHz
        crossover with a bare input.
      - high
-     - A second shifter outside the loop drives the PZC.
-     - stability bench at 2 pF, at every corner and in make corners
+     - No second shifter: 20 pF across the in-loop shifter carries the signal past it, so the shifter
+       adds no pole to the loop and the PZC is driven from the CSA output directly. A follower with its
+       resistor outside the loop would put a 15 to 25 ns pole into 2.6 pF at about 0.1 mW, and a
+       bypassed one an uncompensated step (estimated, not simulated).
+     - stability bench at 2 pF at every corner (CSA loop 57, 60 and 53 deg at tt, slow_cold and
+       fast_hot on the CSA's own pass)
    * - G3
      - A filter on vx loads a node that carries out's divider current, so a 40 fC pulse leaves a
        -55 mV tail at out, or the holder loses its range.
