@@ -157,15 +157,45 @@ allocation at fast_hot, and the row stays open there.
 
 ### Crossed corners
 
-make corners runs trim, noise, sim and headroom once at each of the 22 crossings in corners/crossings.toml
+make corners ran trim, noise, sim and headroom once at each of the 22 crossings in corners/crossings.toml
 (process ss, ff, sf and fs at both supply ends and both temperature ends, and the passives at both ends
-against the slow and fast transistors). It has not yet finished a run on this netlist. While the blocks
-were designed, single benches at the crossings gave (intermediate netlists, not CI): the trim runs out at
-code 15 at ss, 1.62 V, 70 C with res and cap high, and trims to code 2 at ff, 1.98 V, -20 C with res and cap
-low; the trim search fails at fs, 1.98 V, -20 C, where the CSA output sits at 1.979 V; the 10 fC event
-20 us after a 250 fC overload reads within 0.01% at fs, 1.98 V, 70 C (12.8% low on the first channel);
-the gain is 14.20 mV/fC at sf, 1.62 V, -20 C; the CSA keeps at least 62 mV of headroom at every crossing
-run. Each open case is a row of signoff/pending.
+against the slow and fast transistors) on the netlist of b7c57e5, with the shaper's schematic
+(`python3 -m bogstripshaper.corners --schematic`, started beside the CI run at the lowest priority). The
+table below is its output, copied as printed.
+
+| point | process | vdd, V | temp, C | res and cap | code | peaking time, ns | gain, mV/fC | ENC at 50 pF, e | worst event error, % | headroom, mV |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss_1v62_m20c | ss | 1.62 | -20 | typical | failed | failed | failed | 899 | 3.90 | 74 |
+| ss_1v62_70c | ss | 1.62 | 70 | typical | failed | failed | failed | 1086 | 1.84 | 58 |
+| ss_1v98_m20c | ss | 1.98 | -20 | typical | failed | failed | failed | 840 | 2.68 | 119 |
+| ss_1v98_70c | ss | 1.98 | 70 | typical | failed | failed | failed | 1053 | 2.58 | 143 |
+| ff_1v62_m20c | ff | 1.62 | -20 | typical | failed | failed | failed | 870 | 3.54 | 86 |
+| ff_1v62_70c | ff | 1.62 | 70 | typical | failed | failed | failed | 1081 | 2.27 | 46 |
+| ff_1v98_m20c | ff | 1.98 | -20 | typical | failed | failed | failed | 833 | 3.80 | 129 |
+| ff_1v98_70c | ff | 1.98 | 70 | typical | failed | failed | failed | 1042 | 2.47 | 132 |
+| sf_1v62_m20c | sf | 1.62 | -20 | typical | 5 | 174.3 | 17.65 | 1177 | 24.01 | 64 |
+| sf_1v62_70c | sf | 1.62 | 70 | typical | 8 | 174.3 | 13.94 | 1076 | 2.56 | 72 |
+| sf_1v98_m20c | sf | 1.98 | -20 | typical | 3 | 176.9 | 15.04 | 838 | 3.01 | 113 |
+| sf_1v98_70c | sf | 1.98 | 70 | typical | 7 | 171.4 | 15.35 | 1048 | 1.89 | 141 |
+| fs_1v62_m20c | fs | 1.62 | -20 | typical | failed | failed | failed | failed | failed | failed |
+| fs_1v62_70c | fs | 1.62 | 70 | typical | 8 | 172.0 | 14.87 | 1093 | 4.48 | 32 |
+| fs_1v98_m20c | fs | 1.98 | -20 | typical | failed | failed | failed | failed | failed | failed |
+| fs_1v98_70c | fs | 1.98 | 70 | typical | 7 | 170.3 | 15.62 | 1053 | 2.36 | 117 |
+| ss_1v62_70c_rchigh | ss | 1.62 | 70 | high | 14 | 168.2 | 15.42 | 1069 | 2.91 | 63 |
+| ss_1v62_70c_rclow | ss | 1.62 | 70 | low | 4 | 174.6 | 13.12 | 1152 | 1.73 | 50 |
+| ss_1v62_m20c_rclow | ss | 1.62 | -20 | low | 1 | 176.2 | 14.04 | 979 | 7.96 | 83 |
+| ff_1v98_m20c_rclow | ff | 1.98 | -20 | low | 0 | 171.5 | 13.93 | 891 | 3.45 | 130 |
+| ff_1v98_m20c_rchigh | ff | 1.98 | -20 | high | 7 | 173.1 | 16.22 | 805 | 3.86 | 125 |
+| ff_1v98_70c_rchigh | ff | 1.98 | 70 | high | 11 | 171.8 | 16.09 | 1016 | 3.42 | 129 |
+
+The trim runs of the first eight points reached the 30-minute time-out behind the CI run, so their code,
+peaking time and gain are missing. The channel gives no pulse at all at fs, -20 C at either supply (the
+CSA output sits at the rail), so every bench fails there. The other misses are the gain at sf, 1.62 V,
+-20 C (17.65 mV/fC, with a 24% event error), at sf, 1.62 V, 70 C (13.94), at ss, 1.62 V, 70 C with res and
+cap low (13.12) and at ff, 1.98 V, -20 C with res and cap low (13.93, at code 0 with no code to spare); the
+event error at ss, 1.62 V, -20 C with res and cap low (7.96%); the CSA headroom at fs, 1.62 V, 70 C (32 mV)
+and ff, 1.62 V, 70 C (46 mV); and the ENC above 1000 e at every hot point. Each is a row of
+signoff/pending.
 
 ### Shaper core
 
