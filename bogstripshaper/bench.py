@@ -8,7 +8,7 @@ import sys
 
 from . import channel
 from .measure import MeasureError, enc_electrons, inl_pct, read_table
-from .spice import Context, SimulationError
+from .spice import Context, SimulationError, instances
 from .trim import search
 
 TARGET_NS = 170.0
@@ -143,20 +143,16 @@ GROUP_NAMES = ("input", "sink", "csa_load", "stage1", "biquads", "output", "hold
 
 def channel_nets(netlist_text, subckt="shaper"):
     """{device: nets of its channel or body} of one subcircuit: drain and source of a MOS, both ends of a resistor."""
-    body = re.search(rf"^\.subckt\s+{subckt}\s.*?^\.ends", netlist_text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
-    if not body:
-        raise MeasureError(f"no subcircuit {subckt} in the netlist")
+    try:
+        devices = instances(netlist_text, subckt)
+    except SimulationError as error:
+        raise MeasureError(str(error)) from None
     nets = {}
-    for line in re.sub(r"\n\+", " ", body.group(0)).splitlines():
-        words = line.split()
-        if not words or not words[0].lower().startswith("x"):
-            continue
-        plain = [word for word in words[1:] if "=" not in word]
-        model = plain[-1].lower()
-        if "fet" in model:
-            nets[words[0].lower()] = {plain[0].lower(), plain[2].lower()}
-        elif "res" in model:
-            nets[words[0].lower()] = {plain[0].lower(), plain[1].lower()}
+    for name, nodes, model in devices:
+        if "fet" in model.lower():
+            nets[name.lower()] = {nodes[0].lower(), nodes[2].lower()}
+        elif "res" in model.lower():
+            nets[name.lower()] = {nodes[0].lower(), nodes[1].lower()}
     return nets
 
 

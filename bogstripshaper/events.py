@@ -1,8 +1,6 @@
 """Event error of the whole-channel run: every expected pulse at out against the run's own 10 fC gain."""
 
-import argparse
 import re
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -235,22 +233,3 @@ def run_injector(folder, vdd, netlist):
 
 
 POSTS = {"sim": run_sim, "injector": run_injector}
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="event errors of the whole-channel runs")
-    parser.add_argument("bench", choices=("sim", "injector"))
-    parser.add_argument("folder", type=Path)
-    parser.add_argument("netlist", type=Path, help="the cells that the run simulated")
-    parser.add_argument("--vdd", type=float, default=1.8)
-    args = parser.parse_args(argv)
-    try:
-        POSTS[args.bench](args.folder, args.vdd, args.netlist)
-    except (MeasureError, OSError) as error:
-        print(f"{args.bench} post failed: {error}", file=sys.stderr)
-        return 1
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

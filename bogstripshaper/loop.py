@@ -10,11 +10,11 @@ from .measure import MeasureError
 def break_gate(netlist, subckt, device, probe="loop"):
     """Netlist text with the gate of one device in one subcircuit moved onto a probe.
 
-    device is an instance name, or (drain, gate, source) nets for a drawn block whose extraction renames
-    its devices and splits them into fingers; every finger that matches is moved, drain and source
-    either way round. The probe is a voltage source from the new gate net (the forward side) to the old
+    device is an instance name, or a list of the names of its fingers in an extraction (spice.stand_ins),
+    which all move. The probe is a voltage source from the new gate net (the forward side) to the old
     gate net and a current source into the new net, both zero at DC.
     """
+    names = [device] if isinstance(device, str) else list(device)
     lines = netlist.splitlines()
     inside = False
     found = []
@@ -29,17 +29,13 @@ def break_gate(netlist, subckt, device, probe="loop"):
         if head.startswith(".ends"):
             inside = False
             continue
-        if not inside or len(words) < 5:
-            continue
-        if isinstance(device, str):
-            if words[0] == device:
-                if found:
-                    raise MeasureError(f"{device} appears twice in {subckt}")
-                found.append(index)
-        elif words[0][0] in "xX" and words[2] == device[1] and {words[1], words[3]} == {device[0], device[2]}:
+        if inside and len(words) >= 5 and words[0] in names:
             found.append(index)
-    if not found:
-        raise MeasureError(f"no device {device} in subcircuit {subckt}")
+    if len(found) != len(names):
+        raise MeasureError(f"{len(found)} devices of {subckt} match {', '.join(names)}")
+    gates = {lines[index].split()[2] for index in found}
+    if len(gates) != 1:
+        raise MeasureError(f"the devices {', '.join(names)} have different gates")
     forward = f"{probe}_gate"
     gate = lines[found[0]].split()[2]
     for index in found:

@@ -26,6 +26,70 @@ def subcircuit(text, name):
     return match.group(0)
 
 
+def instances(text, subckt):
+    """[(name, nodes, model)] of the X devices of one subcircuit, continuation lines joined."""
+    body = re.sub(r"\n\+", " ", subcircuit(text, subckt))
+    found = []
+    for line in body.splitlines()[1:]:
+        words = line.split(" $")[0].split()
+        if not words or not words[0].lower().startswith("x"):
+            continue
+        plain = [word for word in words[1:] if "=" not in word]
+        found.append((words[0], plain[:-1], plain[-1]))
+    return found
+
+
+def fingers(text, subckt, nets):
+    """Names of the MOS devices of one subcircuit with these drain, gate and source nets, drain and
+    source either way round: every finger of one schematic device in an extraction."""
+    drain, gate, source = (net.lower() for net in nets)
+    return [
+        name for name, nodes, model in instances(text, subckt)
+        if "fet" in model.lower() and len(nodes) >= 3 and nodes[1].lower() == gate
+        and {nodes[0].lower(), nodes[2].lower()} == {drain, source}
+    ]
+
+
+def stand_ins(text, subckt, device, cell=None):
+    """The devices of a netlist that stand for one schematic device: the device itself where the
+    netlist has it, else every finger with its nets in the schematic circuit/CELL.spice."""
+    names = [name for name, _, _ in instances(text, subckt)]
+    if device in names:
+        return [device]
+    if any(name.lower() == device.lower() for name in names):
+        return [name for name in names if name.lower() == device.lower()]
+    cell = cell or subckt
+    schematic = {name.lower(): (nodes, model) for name, nodes, model in instances((ROOT / "circuit" / f"{cell}.spice").read_text(), cell)}
+    if device.lower() not in schematic:
+        raise SimulationError(f"no device {device} in the schematic of {cell}")
+    nodes, model = schematic[device.lower()]
+    if "fet" not in model.lower():
+        raise SimulationError(f"{device} of {cell} is no MOS, so its extraction cannot be found by its nets")
+    found = fingers(text, subckt, nodes[:3])
+    if not found:
+        raise SimulationError(f"no device of {subckt} has the nets {' '.join(nodes[:3])} of {device}")
+    return found
+
+
+def probe_names(body, netlist_text, channel_text=None):
+    """Deck text whose device probes (@m.xdut.INSTANCE.DEVICE.) name, for a drawn cell, the first
+    finger that stands for the schematic device. Fingers share their drain, gate and source nets."""
+    cells = {}
+    for line in (channel_text or CHANNEL.read_text()).splitlines():
+        words = line.split()
+        if words and words[0].lower().startswith("x") and len(words) > 1:
+            cells[words[0].lower()] = words[-1]
+
+    def rename(match):
+        instance, device = match.group(1).lower(), match.group(2)
+        if instance not in cells:
+            raise SimulationError(f"the deck probes {instance}, which is no instance of the channel")
+        cell = cells[instance]
+        return f"@m.xdut.{instance}.{stand_ins(netlist_text, cell, device)[0].lower()}."
+
+    return re.sub(r"@m\.xdut\.(\w+)\.(\w+)\.", rename, body, flags=re.IGNORECASE)
+
+
 class Context:
     """Where a bench runs, the models and cells it includes, and its corner."""
 

@@ -9,7 +9,7 @@ import numpy as np
 from . import channel
 from .loop import break_gate, loop_gain_from_probe, phase_margin
 from .measure import MeasureError, read_table
-from .spice import CHANNEL, Context, SimulationError, subcircuit
+from .spice import CHANNEL, Context, SimulationError, stand_ins, subcircuit
 from .trimmed import search_code
 
 # loop name, subcircuit, device whose gate is broken (by its nets in the drawn shaper), instance in the channel,
@@ -18,8 +18,8 @@ LOOPS = (
     ("csa", "csa", "XM1", "xcsa", 0),
     ("csa_replica", "csa", "XR1", "xcsa", 0),
     ("shift_servo", "csa", "XE2", "xcsa", 0),
-    ("stage1", "shaper", ("sd", "sum", "vdd"), "xshaper", 0),
-    ("replica", "shaper", ("rd", "rep", "vdd"), "xshaper", 0),
+    ("stage1", "shaper", "XMS1", "xshaper", 0),
+    ("replica", "shaper", "XMR1", "xshaper", 0),
     ("output", "outstage", "XM2", "xoutput", 0),
     ("driver", "outstage", "XM2", "xdriver", 1),
     ("holder", "blh", "XPa1", "xholder", 0),
@@ -36,10 +36,11 @@ STOP = 10e9
 
 def probed(cells, top, subckt, device, instance):
     """Cells and channel with the loop of one instance broken; other instances of the same block stay whole."""
+    fingers = stand_ins(cells, subckt, device)
     copy = subcircuit(cells, subckt)
     renamed = re.sub(rf"^\.subckt\s+{subckt}\b", f".subckt {subckt}_probe", copy, count=1, flags=re.IGNORECASE | re.MULTILINE)
     renamed = re.sub(r"^\.ends\b.*$", f".ends {subckt}_probe", renamed, count=1, flags=re.IGNORECASE | re.MULTILINE)
-    cells = cells + "\n" + break_gate(renamed, f"{subckt}_probe", device)
+    cells = cells + "\n" + break_gate(renamed, f"{subckt}_probe", fingers)
     lines = top.splitlines()
     for index, line in enumerate(lines):
         words = line.split()

@@ -1,8 +1,5 @@
 """Start-up time: from the start of the supply ramp until out stays within a band of its final value."""
 
-import argparse
-import os
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -39,19 +36,3 @@ def report(folder):
     settle, final = settle_time(data[:, 0], data[:, 1])
     print(f"settle_us = {settle * 1e6:.4g}")
     print(f"final_mv = {final * 1e3:.4g}")
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="start-up time of the channel")
-    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
-    args = parser.parse_args(argv)
-    try:
-        report(args.folder)
-    except (MeasureError, OSError) as error:
-        print(f"startup post failed: {error}", file=sys.stderr)
-        return 1
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

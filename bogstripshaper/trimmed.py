@@ -8,7 +8,7 @@ from pathlib import Path
 from . import channel, events, startup
 from .bench import note, trim_search
 from .measure import MeasureError
-from .spice import CHANNEL, IDLE_LOAD, ROOT, Context, SimulationError
+from .spice import CHANNEL, IDLE_LOAD, ROOT, Context, SimulationError, probe_names
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$", re.MULTILINE)
 # included by the context's own deck
@@ -68,6 +68,7 @@ def main(argv=None):
     try:
         code = search_code(context)
         title, body = deck_body(ROOT / args.deck, code)
+        body = probe_names(body, context.netlist.read_text())
         folder, log = context.run(name, title, body, outputs=tuple(args.output))
         if args.post in ("sim", "injector"):
             events.POSTS[args.post](folder, context.vdd, context.netlist)

@@ -109,13 +109,15 @@ def test_inner_loop_held_down_by_an_outer_one():
         phase_margin(frequency, -gain)
 
 
-def test_break_gate_by_nets_takes_every_finger():
+def test_break_gate_takes_every_finger():
     netlist = (".subckt core a b out vdd\nx1 out a vdd vdd pfet w=1 l=1\nx2 vdd a out vdd pfet w=1 l=1\n"
                "x3 out b vdd vdd pfet w=1 l=1\n.ends core\n")
-    patched = break_gate(netlist, "core", ("out", "a", "vdd"))
+    patched = break_gate(netlist, "core", ["x1", "x2"])
     assert "x1 out loop_gate vdd vdd pfet" in patched
     assert "x2 vdd loop_gate out vdd pfet" in patched
     assert "x3 out b vdd vdd" in patched
     assert patched.count("vloop loop_gate a") == 1
     with pytest.raises(MeasureError):
-        break_gate(netlist, "core", ("out", "c", "vdd"))
+        break_gate(netlist, "core", ["x1", "x3"])
+    with pytest.raises(MeasureError):
+        break_gate(netlist, "core", ["x1", "x9"])
