@@ -2,7 +2,7 @@
 .subckt bias vdd vss iref trim0 trim1 trim2 trim3 vcm csa_ibn csa_ibp shp_ibn shp_ibq os_ibn td_ibn blh_ibn inj_ibp
 
 * reference
-XMREF iref iref vss vss sky130_fd_pr__nfet_01v8 w=8.16 l=2 ad=2.366 as=2.366 pd=16.90 ps=16.90 $ gm/id 13.5 at 10 ua
+XMREF iref iref vss vss sky130_fd_pr__nfet_01v8 w=0.52 l=4 m=16 ad=0.151 as=0.151 pd=1.62 ps=1.62 $ 10 ua, sixteen units of the fine stage
 
 * mirror gate filter
 XRG1 iref gfilt vss sky130_fd_pr__res_high_po w=0.35 l=500.805 $ 0.5 mohm each, 5 us with cg
@@ -10,9 +10,9 @@ XRG2 gfilt mirror vss sky130_fd_pr__res_high_po w=0.35 l=500.805
 XCG mirror vss sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85 $ 5 pf, reference noise off every copy
 
 * sinks
-XMSCSA csa_ibp mirror vss vss sky130_fd_pr__nfet_01v8 w=8.16 l=2 ad=2.366 as=2.366 pd=16.90 ps=16.90
-XMSINJ inj_ibp mirror vss vss sky130_fd_pr__nfet_01v8 w=8.16 l=2 ad=2.366 as=2.366 pd=16.90 ps=16.90
-XMSP pmaster mirror vss vss sky130_fd_pr__nfet_01v8 w=8.16 l=2 ad=2.366 as=2.366 pd=16.90 ps=16.90
+XMSCSA csa_ibp mirror vss vss sky130_fd_pr__nfet_01v8 w=0.52 l=4 m=16 ad=0.151 as=0.151 pd=1.62 ps=1.62
+XMSINJ inj_ibp mirror vss vss sky130_fd_pr__nfet_01v8 w=0.52 l=4 m=16 ad=0.151 as=0.151 pd=1.62 ps=1.62
+XMSP pmaster mirror vss vss sky130_fd_pr__nfet_01v8 w=0.52 l=4 m=16 ad=0.151 as=0.151 pd=1.62 ps=1.62
 
 * sources
 XMPM pmaster pmaster vdd vdd sky130_fd_pr__pfet_01v8 w=5.045 l=1 ad=1.463 as=1.463 pd=10.67 ps=10.67 $ gm/id 8 at 10 ua
@@ -56,40 +56,40 @@ XMB3XP2 eb3x tn3 mb3xx vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.4
 XMB3N eb3n eb3x vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMB3P eb3n eb3x vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
-* fine stage, 1 to 1.39
-XMFA0 ifine mirror vss vss sky130_fd_pr__nfet_01v8 w=12.78 l=2 ad=3.706 as=3.706 pd=26.14 ps=26.14 $ 17.6 ua unit, four times the output
-XMFA1 fa1 mirror vss vss sky130_fd_pr__nfet_01v8 w=1.94 l=2 ad=0.563 as=0.563 pd=4.46 ps=4.46 $ +11.5 % of the unit
+* fine stage, 1 to 1.47, in units of the reference
+XMFA0 ifine mirror vss vss sky130_fd_pr__nfet_01v8 w=0.52 l=4 m=51 ad=0.151 as=0.151 pd=1.62 ps=1.62 $ 31.9 ua
+XMFA1 fa1 mirror vss vss sky130_fd_pr__nfet_01v8 w=0.52 l=4 m=7 ad=0.151 as=0.151 pd=1.62 ps=1.62 $ +13.7 % of the unit
 XMFS1 ifine ea1 fa1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
-XMFA2 fa2 mirror vss vss sky130_fd_pr__nfet_01v8 w=2.11 l=2 ad=0.612 as=0.612 pd=4.80 ps=4.80 $ +12.5 % of the unit
+XMFA2 fa2 mirror vss vss sky130_fd_pr__nfet_01v8 w=0.52 l=4 m=8 ad=0.151 as=0.151 pd=1.62 ps=1.62 $ +15.7 % of the unit
 XMFS2 ifine ea2 fa2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
-XMFA3 fa3 mirror vss vss sky130_fd_pr__nfet_01v8 w=2.53 l=2 ad=0.734 as=0.734 pd=5.64 ps=5.64 $ +15.0 % of the unit
+XMFA3 fa3 mirror vss vss sky130_fd_pr__nfet_01v8 w=0.52 l=4 m=9 ad=0.151 as=0.151 pd=1.62 ps=1.62 $ +17.6 % of the unit
 XMFS3 ifine ea3 fa3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
 
-* coarse stage, 1 to 3.69
-XMCM ifine ifine vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.640 as=4.640 pd=32.58 ps=32.58
-XMCB0 shp_ibq ifine vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.160 as=1.160 pd=8.58 ps=8.58
-XMCB1 cb1 ifine vdd vdd sky130_fd_pr__pfet_01v8 w=1.95 l=2 ad=0.566 as=0.566 pd=4.48 ps=4.48 $ +0.55 of the unit
+* coarse stage, 1 to 4.67, in units of the coarse unit
+XMCM ifine ifine vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 m=140 ad=0.290 as=0.290 pd=2.58 ps=2.58 $ divides the fine current by 7.8
+XMCB0 shp_ibq ifine vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 m=18 ad=0.290 as=0.290 pd=2.58 ps=2.58 $ coarse unit, 4.1 ua at code 0
+XMCB1 cb1 ifine vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 m=12 ad=0.290 as=0.290 pd=2.58 ps=2.58 $ +0.67 of the unit
 XMCS1 shp_ibq eb1n cb1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58
-XMCB2 cb2 ifine vdd vdd sky130_fd_pr__pfet_01v8 w=3.25 l=2 ad=0.942 as=0.942 pd=7.08 ps=7.08 $ +0.84 of the unit
+XMCB2 cb2 ifine vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 m=20 ad=0.290 as=0.290 pd=2.58 ps=2.58 $ +1.11 of the unit
 XMCS2 shp_ibq tn3 cb2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58
-XMCB3 cb3 ifine vdd vdd sky130_fd_pr__pfet_01v8 w=5.51 l=2 ad=1.598 as=1.598 pd=11.60 ps=11.60 $ +1.30 of the unit
+XMCB3 cb3 ifine vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 m=34 ad=0.290 as=0.290 pd=2.58 ps=2.58 $ +1.89 of the unit
 XMCS3 shp_ibq eb3n cb3 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58
 
 * trimmed halves of the output stage and test driver bias
 * the output stage adds 15 to 24 ns of peak delay over the corners, so half its current follows the trim
-XMOCB0 os_ibn ifine vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.580 as=0.580 pd=4.58 ps=4.58 $ half of the coarse unit, the legs below half of theirs
-XMOCB1 moc1 ifine vdd vdd sky130_fd_pr__pfet_01v8 w=0.975 l=2 ad=0.283 as=0.283 pd=2.53 ps=2.53
+XMOCB0 os_ibn ifine vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 m=9 ad=0.290 as=0.290 pd=2.58 ps=2.58 $ half of the coarse unit, the legs below half of theirs
+XMOCB1 moc1 ifine vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 m=6 ad=0.290 as=0.290 pd=2.58 ps=2.58
 XMOCS1 os_ibn eb1n moc1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
-XMOCB2 moc2 ifine vdd vdd sky130_fd_pr__pfet_01v8 w=1.625 l=2 ad=0.471 as=0.471 pd=3.83 ps=3.83
+XMOCB2 moc2 ifine vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 m=10 ad=0.290 as=0.290 pd=2.58 ps=2.58
 XMOCS2 os_ibn tn3 moc2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
-XMOCB3 moc3 ifine vdd vdd sky130_fd_pr__pfet_01v8 w=2.755 l=2 ad=0.799 as=0.799 pd=6.09 ps=6.09
+XMOCB3 moc3 ifine vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 m=17 ad=0.290 as=0.290 pd=2.58 ps=2.58
 XMOCS3 os_ibn eb3n moc3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
-XMTCB0 td_ibn ifine vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.580 as=0.580 pd=4.58 ps=4.58 $ half of the coarse unit
-XMTCB1 mtc1 ifine vdd vdd sky130_fd_pr__pfet_01v8 w=0.975 l=2 ad=0.283 as=0.283 pd=2.53 ps=2.53
+XMTCB0 td_ibn ifine vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 m=9 ad=0.290 as=0.290 pd=2.58 ps=2.58 $ half of the coarse unit
+XMTCB1 mtc1 ifine vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 m=6 ad=0.290 as=0.290 pd=2.58 ps=2.58
 XMTCS1 td_ibn eb1n mtc1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
-XMTCB2 mtc2 ifine vdd vdd sky130_fd_pr__pfet_01v8 w=1.625 l=2 ad=0.471 as=0.471 pd=3.83 ps=3.83
+XMTCB2 mtc2 ifine vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 m=10 ad=0.290 as=0.290 pd=2.58 ps=2.58
 XMTCS2 td_ibn tn3 mtc2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
-XMTCB3 mtc3 ifine vdd vdd sky130_fd_pr__pfet_01v8 w=2.755 l=2 ad=0.799 as=0.799 pd=6.09 ps=6.09
+XMTCB3 mtc3 ifine vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 m=17 ad=0.290 as=0.290 pd=2.58 ps=2.58
 XMTCS3 td_ibn eb3n mtc3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
 
 * common-mode reference

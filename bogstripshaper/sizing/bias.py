@@ -1,20 +1,25 @@
 """Device sizes of the bias block and the peaking-time trim."""
 
+import numpy as np
+
 from ..gmid import load
 from .grid import snap
 from .csa import mim_side, poly_length
 
 REFERENCE = 10e-6
-FINE_UNIT = 17.6e-6
-COARSE_DIVIDE = 4
-# increments of the fine stage over its unit, enabled by b0|b1, b1 and b0&b1
-FINE_STEPS = (0.115, 0.125, 0.15)
-# increments of the coarse stage, enabled by b2|b3, b3 and b2&b3
-COARSE_STEPS = (0.55, 0.84, 1.30)
-# measured output conductance losses of the narrow legs and the coarse output
-FINE_LEG_GAIN = 1.32
-FINE_UNIT_GAIN = 0.89
-COARSE_LEG_GAIN = (0.886, 0.967, 1.059)
+# every nfet of the reference, its copies and the fine stage is one unit, so the fine steps keep their
+# ratio at every corner; legs of other widths than the unit moved the steps from 10 to 15 %
+NFET_UNIT = (0.52, 4.0)
+REFERENCE_UNITS = 16
+FINE_UNITS = 51
+# increments of the fine stage, enabled by b0|b1, b1 and b0&b1: 13.7, 13.8 and 13.6 % a code
+FINE_LEGS = (7, 8, 9)
+# the coarse stage in units of one pfet: the master divides the fine current by about 7.8, and the legs
+# enabled by b2|b3, b3 and b2&b3 give ratios of 1.67, 2.78 and 4.67
+PFET_UNIT = (1.0, 2.0)
+MASTER_UNITS = 140
+COARSE_UNITS = 18
+COARSE_LEGS = (12, 20, 34)
 
 # share of the output stage and test driver bias taken from the reference, the rest follows the trim
 OUTPUT_FIXED = 0.5
@@ -27,18 +32,27 @@ GATE_FILTER_CAP = 5e-12
 
 
 
+def gm_id_at(table, length, density):
+    curve = table.curve(length)
+    order = np.argsort(curve["id_w"])
+    return float(np.interp(density, curve["id_w"][order], curve["gm_id"][order]))
+
+
 def rows():
     nfet = load("nfet", "tt")
     pfet = load("pfet", "tt")
-    reference = nfet.at(L=2.0, gm_id=13.5)
     source = pfet.at(L=1.0, gm_id=8)
-    reference_width = snap(REFERENCE / reference["id_w"])
-    fine_width = snap(FINE_UNIT / reference["id_w"] * FINE_UNIT_GAIN)
-    master_width = 16.0
-    unit_width = master_width / COARSE_DIVIDE
+    unit_width, unit_length = NFET_UNIT
+    unit_current = REFERENCE / REFERENCE_UNITS
+    fine_current = unit_current * FINE_UNITS
+    coarse_width, coarse_length = PFET_UNIT
+    output = fine_current * COARSE_UNITS / MASTER_UNITS
+    reference_gm_id = gm_id_at(nfet, unit_length, unit_current / unit_width)
+    coarse_gm_id = gm_id_at(pfet, coarse_length, fine_current / MASTER_UNITS / coarse_width)
 
     result = [
-        {"device": "MREF", "type": "nfet_01v8", "w": reference_width, "l": 2.0, "m": 1, "reason": "gm/id 13.5 at 10 ua"},
+        {"device": "MREF", "type": "nfet_01v8", "w": unit_width, "l": unit_length, "m": REFERENCE_UNITS,
+         "reason": f"gm/id {reference_gm_id:.1f} at {REFERENCE * 1e6:.0f} ua"},
         # the reference diode's noise reached out through the injector string and the pmos master,
         # so every copy takes its gate through a 5 us filter that carries no dc current
         {"device": "RG1, RG2", "type": "res_high_po", "w": GATE_FILTER_WIDTH,
@@ -46,28 +60,36 @@ def rows():
          "reason": f"{GATE_FILTER_RESISTANCE * GATE_FILTER_SEGMENTS / 1e6:.0f} mohm mirror gate filter"},
         {"device": "CG", "type": "cap_mim_m3_1", "w": mim_side(GATE_FILTER_CAP), "l": mim_side(GATE_FILTER_CAP), "m": 1,
          "reason": "5 pf mirror gate filter"},
-        {"device": "MSCSA, MSINJ, MSP", "type": "nfet_01v8", "w": reference_width, "l": 2.0, "m": 1, "reason": "10 ua sinks, copies of the reference"},
+        {"device": "MSCSA, MSINJ, MSP", "type": "nfet_01v8", "w": unit_width, "l": unit_length, "m": REFERENCE_UNITS,
+         "reason": "10 ua sinks, copies of the reference"},
         {"device": "MPM, MP*", "type": "pfet_01v8", "w": snap(REFERENCE / source["id_w"]), "l": 1.0, "m": 1, "reason": "gm/id 8 at 10 ua"},
         {"device": "MPOS, MPTD", "type": "pfet_01v8", "w": snap(REFERENCE * OUTPUT_FIXED / source["id_w"]), "l": 1.0, "m": 1,
          "reason": f"fixed {OUTPUT_FIXED * 100:.0f} % of the output stage and driver bias"},
-        {"device": "MFA0", "type": "nfet_01v8", "w": fine_width, "l": 2.0, "m": 1, "reason": "fine unit, four times the 4.4 ua output"},
+        {"device": "MFA0", "type": "nfet_01v8", "w": unit_width, "l": unit_length, "m": FINE_UNITS,
+         "reason": f"fine unit, {fine_current * 1e6:.1f} ua"},
     ]
-    for index, step in enumerate(FINE_STEPS, start=1):
-        result.append({"device": f"MFA{index}", "type": "nfet_01v8", "w": snap(fine_width * step * FINE_LEG_GAIN), "l": 2.0,
-                       "m": 1, "reason": f"+{step * 100:.1f} % of the fine unit"})
-    result.append({"device": "MCM", "type": "pfet_01v8", "w": master_width, "l": 2.0, "m": 1, "reason": "coarse master, divides by four"})
-    result.append({"device": "MCB0", "type": "pfet_01v8", "w": unit_width, "l": 2.0, "m": 1, "reason": "coarse unit"})
-    for index, (step, gain) in enumerate(zip(COARSE_STEPS, COARSE_LEG_GAIN), start=1):
-        result.append({"device": f"MCB{index}", "type": "pfet_01v8", "w": snap(unit_width * step * gain), "l": 2.0, "m": 1,
-                       "reason": f"+{step:.2f} of the coarse unit"})
+    total = FINE_UNITS
+    for index, legs in enumerate(FINE_LEGS, start=1):
+        result.append({"device": f"MFA{index}", "type": "nfet_01v8", "w": unit_width, "l": unit_length, "m": legs,
+                       "reason": f"+{legs / FINE_UNITS * 100:.1f} % of the fine unit, a step of {legs / total * 100:.1f} %"})
+        total += legs
+    result.append({"device": "MCM", "type": "pfet_01v8", "w": coarse_width, "l": coarse_length, "m": MASTER_UNITS,
+                   "reason": f"coarse master, gm/id {coarse_gm_id:.1f}"})
+    result.append({"device": "MCB0", "type": "pfet_01v8", "w": coarse_width, "l": coarse_length, "m": COARSE_UNITS,
+                   "reason": f"coarse unit, {output * 1e6:.2f} ua at code 0"})
+    ratio = 1.0
+    for index, legs in enumerate(COARSE_LEGS, start=1):
+        ratio += legs / COARSE_UNITS
+        result.append({"device": f"MCB{index}", "type": "pfet_01v8", "w": coarse_width, "l": coarse_length, "m": legs,
+                       "reason": f"+{legs / COARSE_UNITS:.2f} of the coarse unit, ratio {ratio:.2f}"})
     # the output stage's peak delay moved from 15 to 24 ns over the corners, so the rest of its bias is
     # a scaled copy of the coarse legs and follows the trim
     share = 1 - OUTPUT_FIXED
-    result.append({"device": "MOCB0, MTCB0", "type": "pfet_01v8", "w": snap(unit_width * share), "l": 2.0, "m": 1,
-                   "reason": f"{share:.1f} of the coarse unit into os_ibn and td_ibn"})
-    for index, (step, gain) in enumerate(zip(COARSE_STEPS, COARSE_LEG_GAIN), start=1):
-        result.append({"device": f"MOCB{index}, MTCB{index}", "type": "pfet_01v8",
-                       "w": snap(unit_width * step * gain * share), "l": 2.0, "m": 1, "reason": f"{share:.1f} of MCB{index}"})
+    result.append({"device": "MOCB0, MTCB0", "type": "pfet_01v8", "w": coarse_width, "l": coarse_length,
+                   "m": round(COARSE_UNITS * share), "reason": f"{share:.1f} of the coarse unit into os_ibn and td_ibn"})
+    for index, legs in enumerate(COARSE_LEGS, start=1):
+        result.append({"device": f"MOCB{index}, MTCB{index}", "type": "pfet_01v8", "w": coarse_width, "l": coarse_length,
+                       "m": round(legs * share), "reason": f"{share:.1f} of MCB{index}"})
     result += [
         {"device": "MFS1..MFS3", "type": "nfet_01v8", "w": 1.0, "l": 0.15, "m": 1, "reason": "leg switches"},
         {"device": "MCS1..MCS3", "type": "pfet_01v8", "w": 2.0, "l": 0.15, "m": 1, "reason": "leg switches"},
