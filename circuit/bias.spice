@@ -55,41 +55,80 @@ XMB3XP1 mb3xx tn2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.48
 XMB3XP2 eb3x tn3 mb3xx vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 XMB3N eb3n eb3x vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMB3P eb3n eb3x vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* group selects of the fine stage: eb1n, g1, g2 and eb3x
+XMG2N tp2 tn2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMG2P tp2 tn2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMG3N tp3 tn3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMG3P tp3 tn3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMG1N1 g1 tn2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMG1N2 g1 tp3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMG1P1 mg1x tn2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XMG1P2 g1 tp3 mg1x vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XMG2N1 g2 tp2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMG2N2 g2 tn3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMG2P1 mg2x tp2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XMG2P2 g2 tn3 mg2x vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 
-* fine stage, 1 to 1.47, in units of the reference
-XMFA0 ifine mirror vss vss sky130_fd_pr__nfet_01v8 w=0.52 l=4 m=51 ad=0.151 as=0.151 pd=1.62 ps=1.62 $ 31.9 ua
-XMFA1 fa1 mirror vss vss sky130_fd_pr__nfet_01v8 w=0.52 l=4 m=7 ad=0.151 as=0.151 pd=1.62 ps=1.62 $ +13.7 % of the unit
-XMFS1 ifine ea1 fa1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
-XMFA2 fa2 mirror vss vss sky130_fd_pr__nfet_01v8 w=0.52 l=4 m=8 ad=0.151 as=0.151 pd=1.62 ps=1.62 $ +15.7 % of the unit
-XMFS2 ifine ea2 fa2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
-XMFA3 fa3 mirror vss vss sky130_fd_pr__nfet_01v8 w=0.52 l=4 m=9 ad=0.151 as=0.151 pd=1.62 ps=1.62 $ +17.6 % of the unit
-XMFS3 ifine ea3 fa3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
+* fine stage: b1 b0 select legs of the reference's unit within the group that b3 b2 selects
+XMFA0 ifine mirror vss vss sky130_fd_pr__nfet_01v8 w=0.52 l=4 m=72 ad=0.151 as=0.151 pd=1.62 ps=1.62 $ 45 ua
+* group 0: codes 0 to 3, steps near 10 %
+XMFL01 fl01 mirror vss vss sky130_fd_pr__nfet_01v8 w=0.52 l=4 m=7 ad=0.151 as=0.151 pd=1.62 ps=1.62
+XMFS01 fg0 ea1 fl01 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
+XMFL02 fl02 mirror vss vss sky130_fd_pr__nfet_01v8 w=0.52 l=4 m=8 ad=0.151 as=0.151 pd=1.62 ps=1.62
+XMFS02 fg0 ea2 fl02 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
+XMFL03 fl03 mirror vss vss sky130_fd_pr__nfet_01v8 w=0.52 l=4 m=9 ad=0.151 as=0.151 pd=1.62 ps=1.62
+XMFS03 fg0 ea3 fl03 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
+XMFG0 ifine eb1n fg0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58
+* group 1: codes 4 to 7, steps near 10 %
+XMFL11 fl11 mirror vss vss sky130_fd_pr__nfet_01v8 w=0.52 l=4 m=8 ad=0.151 as=0.151 pd=1.62 ps=1.62
+XMFS11 fg1 ea1 fl11 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
+XMFL12 fl12 mirror vss vss sky130_fd_pr__nfet_01v8 w=0.52 l=4 m=8 ad=0.151 as=0.151 pd=1.62 ps=1.62
+XMFS12 fg1 ea2 fl12 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
+XMFL13 fl13 mirror vss vss sky130_fd_pr__nfet_01v8 w=0.52 l=4 m=9 ad=0.151 as=0.151 pd=1.62 ps=1.62
+XMFS13 fg1 ea3 fl13 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
+XMFG1 ifine g1 fg1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58
+* group 2: codes 8 to 11, steps of 12 to 16 %
+XMFL21 fl21 mirror vss vss sky130_fd_pr__nfet_01v8 w=0.52 l=4 m=9 ad=0.151 as=0.151 pd=1.62 ps=1.62
+XMFS21 fg2 ea1 fl21 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
+XMFL22 fl22 mirror vss vss sky130_fd_pr__nfet_01v8 w=0.52 l=4 m=11 ad=0.151 as=0.151 pd=1.62 ps=1.62
+XMFS22 fg2 ea2 fl22 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
+XMFL23 fl23 mirror vss vss sky130_fd_pr__nfet_01v8 w=0.52 l=4 m=15 ad=0.151 as=0.151 pd=1.62 ps=1.62
+XMFS23 fg2 ea3 fl23 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
+XMFG2 ifine g2 fg2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58
+* group 3: codes 12 to 15, steps near 21 %
+XMFL31 fl31 mirror vss vss sky130_fd_pr__nfet_01v8 w=0.52 l=4 m=15 ad=0.151 as=0.151 pd=1.62 ps=1.62
+XMFS31 fg3 ea1 fl31 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
+XMFL32 fl32 mirror vss vss sky130_fd_pr__nfet_01v8 w=0.52 l=4 m=19 ad=0.151 as=0.151 pd=1.62 ps=1.62
+XMFS32 fg3 ea2 fl32 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
+XMFL33 fl33 mirror vss vss sky130_fd_pr__nfet_01v8 w=0.52 l=4 m=22 ad=0.151 as=0.151 pd=1.62 ps=1.62
+XMFS33 fg3 ea3 fl33 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
+XMFG3 ifine eb3x fg3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58
 
-* coarse stage, 1 to 4.67, in units of the coarse unit
-XMCM ifine ifine vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 m=140 ad=0.290 as=0.290 pd=2.58 ps=2.58 $ divides the fine current by 7.8
-XMCB0 shp_ibq ifine vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 m=18 ad=0.290 as=0.290 pd=2.58 ps=2.58 $ coarse unit, 4.1 ua at code 0
-XMCB1 cb1 ifine vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 m=12 ad=0.290 as=0.290 pd=2.58 ps=2.58 $ +0.67 of the unit
+* coarse stage, in units of one pfet
+XMCM ifine ifine vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 m=323 ad=0.290 as=0.290 pd=2.58 ps=2.58 $ divides the fine current by 10.8
+XMCB0 shp_ibq ifine vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 m=30 ad=0.290 as=0.290 pd=2.58 ps=2.58 $ coarse unit, 4.2 ua at code 0
+XMCB1 cb1 ifine vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 m=14 ad=0.290 as=0.290 pd=2.58 ps=2.58 $ +0.47 of the unit, ratio 1.47
 XMCS1 shp_ibq eb1n cb1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58
-XMCB2 cb2 ifine vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 m=20 ad=0.290 as=0.290 pd=2.58 ps=2.58 $ +1.11 of the unit
+XMCB2 cb2 ifine vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 m=21 ad=0.290 as=0.290 pd=2.58 ps=2.58 $ +0.70 of the unit, ratio 2.17
 XMCS2 shp_ibq tn3 cb2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58
-XMCB3 cb3 ifine vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 m=34 ad=0.290 as=0.290 pd=2.58 ps=2.58 $ +1.89 of the unit
+XMCB3 cb3 ifine vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 m=51 ad=0.290 as=0.290 pd=2.58 ps=2.58 $ +1.70 of the unit, ratio 3.87
 XMCS3 shp_ibq eb3n cb3 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58
 
 * trimmed halves of the output stage and test driver bias
 * the output stage adds 15 to 24 ns of peak delay over the corners, so half its current follows the trim
-XMOCB0 os_ibn ifine vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 m=9 ad=0.290 as=0.290 pd=2.58 ps=2.58 $ half of the coarse unit, the legs below half of theirs
-XMOCB1 moc1 ifine vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 m=6 ad=0.290 as=0.290 pd=2.58 ps=2.58
+XMOCB0 os_ibn ifine vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 m=15 ad=0.290 as=0.290 pd=2.58 ps=2.58 $ half of the coarse unit, the legs below half of theirs
+XMOCB1 moc1 ifine vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 m=7 ad=0.290 as=0.290 pd=2.58 ps=2.58
 XMOCS1 os_ibn eb1n moc1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
 XMOCB2 moc2 ifine vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 m=10 ad=0.290 as=0.290 pd=2.58 ps=2.58
 XMOCS2 os_ibn tn3 moc2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
-XMOCB3 moc3 ifine vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 m=17 ad=0.290 as=0.290 pd=2.58 ps=2.58
+XMOCB3 moc3 ifine vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 m=25 ad=0.290 as=0.290 pd=2.58 ps=2.58
 XMOCS3 os_ibn eb3n moc3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
-XMTCB0 td_ibn ifine vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 m=9 ad=0.290 as=0.290 pd=2.58 ps=2.58 $ half of the coarse unit
-XMTCB1 mtc1 ifine vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 m=6 ad=0.290 as=0.290 pd=2.58 ps=2.58
+XMTCB0 td_ibn ifine vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 m=15 ad=0.290 as=0.290 pd=2.58 ps=2.58 $ half of the coarse unit
+XMTCB1 mtc1 ifine vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 m=7 ad=0.290 as=0.290 pd=2.58 ps=2.58
 XMTCS1 td_ibn eb1n mtc1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
 XMTCB2 mtc2 ifine vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 m=10 ad=0.290 as=0.290 pd=2.58 ps=2.58
 XMTCS2 td_ibn tn3 mtc2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
-XMTCB3 mtc3 ifine vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 m=17 ad=0.290 as=0.290 pd=2.58 ps=2.58
+XMTCB3 mtc3 ifine vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 m=25 ad=0.290 as=0.290 pd=2.58 ps=2.58
 XMTCS3 td_ibn eb3n mtc3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
 
 * common-mode reference

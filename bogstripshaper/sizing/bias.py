@@ -11,15 +11,17 @@ REFERENCE = 10e-6
 # ratio at every corner; legs of other widths than the unit moved the steps from 10 to 15 %
 NFET_UNIT = (0.52, 4.0)
 REFERENCE_UNITS = 16
-FINE_UNITS = 51
-# increments of the fine stage, enabled by b0|b1, b1 and b0&b1: 13.7, 13.8 and 13.6 % a code
-FINE_LEGS = (7, 8, 9)
-# the coarse stage in units of one pfet: the master divides the fine current by about 7.8, and the legs
-# enabled by b2|b3, b3 and b2&b3 give ratios of 1.67, 2.78 and 4.67
+FINE_UNITS = 72
+# the peaking time moves 0.43 to 0.45 times the log of the current at the fast corners, which trim to
+# the low codes, and 0.2 to 0.23 times at the slow ones, so the code steps grow from 10 % to 21 % and
+# every corner sees about 4 % of peaking time a code. b1 b0 select legs within the group of b3 b2:
+# increments of the fine stage for codes 1, 2 and 3 of each group, enabled by b0|b1, b1 and b0&b1
+FINE_LEGS = ((7, 8, 9), (8, 8, 9), (9, 11, 15), (15, 19, 22))
+# the coarse stage in units of one pfet; the legs enabled by b2|b3, b3 and b2&b3
 PFET_UNIT = (1.0, 2.0)
-MASTER_UNITS = 140
-COARSE_UNITS = 18
-COARSE_LEGS = (12, 20, 34)
+MASTER_UNITS = 323
+COARSE_UNITS = 30
+COARSE_LEGS = (14, 21, 51)
 
 # share of the output stage and test driver bias taken from the reference, the rest follows the trim
 OUTPUT_FIXED = 0.5
@@ -68,11 +70,12 @@ def rows():
         {"device": "MFA0", "type": "nfet_01v8", "w": unit_width, "l": unit_length, "m": FINE_UNITS,
          "reason": f"fine unit, {fine_current * 1e6:.1f} ua"},
     ]
-    total = FINE_UNITS
-    for index, legs in enumerate(FINE_LEGS, start=1):
-        result.append({"device": f"MFA{index}", "type": "nfet_01v8", "w": unit_width, "l": unit_length, "m": legs,
-                       "reason": f"+{legs / FINE_UNITS * 100:.1f} % of the fine unit, a step of {legs / total * 100:.1f} %"})
-        total += legs
+    for group, legs in enumerate(FINE_LEGS):
+        total = FINE_UNITS
+        for leg, count in enumerate(legs, start=1):
+            result.append({"device": f"MFL{group}{leg}", "type": "nfet_01v8", "w": unit_width, "l": unit_length, "m": count,
+                           "reason": f"code {4 * group + leg}, a step of {count / total * 100:.1f} % within its group"})
+            total += count
     result.append({"device": "MCM", "type": "pfet_01v8", "w": coarse_width, "l": coarse_length, "m": MASTER_UNITS,
                    "reason": f"coarse master, gm/id {coarse_gm_id:.1f}"})
     result.append({"device": "MCB0", "type": "pfet_01v8", "w": coarse_width, "l": coarse_length, "m": COARSE_UNITS,
@@ -86,12 +89,13 @@ def rows():
     # a scaled copy of the coarse legs and follows the trim
     share = 1 - OUTPUT_FIXED
     result.append({"device": "MOCB0, MTCB0", "type": "pfet_01v8", "w": coarse_width, "l": coarse_length,
-                   "m": round(COARSE_UNITS * share), "reason": f"{share:.1f} of the coarse unit into os_ibn and td_ibn"})
+                   "m": int(COARSE_UNITS * share), "reason": f"{share:.1f} of the coarse unit into os_ibn and td_ibn"})
     for index, legs in enumerate(COARSE_LEGS, start=1):
         result.append({"device": f"MOCB{index}, MTCB{index}", "type": "pfet_01v8", "w": coarse_width, "l": coarse_length,
-                       "m": round(legs * share), "reason": f"{share:.1f} of MCB{index}"})
+                       "m": int(legs * share), "reason": f"{share:.1f} of MCB{index}"})
     result += [
-        {"device": "MFS1..MFS3", "type": "nfet_01v8", "w": 1.0, "l": 0.15, "m": 1, "reason": "leg switches"},
+        {"device": "MFS01..MFS33", "type": "nfet_01v8", "w": 1.0, "l": 0.15, "m": 1, "reason": "leg switches"},
+        {"device": "MFG0..MFG3", "type": "nfet_01v8", "w": 2.0, "l": 0.15, "m": 1, "reason": "group switches"},
         {"device": "MCS1..MCS3", "type": "pfet_01v8", "w": 2.0, "l": 0.15, "m": 1, "reason": "leg switches"},
         {"device": "logic", "type": "nfet_01v8", "w": 0.42, "l": 0.15, "m": 1, "reason": "inverters and decode"},
         {"device": "RT", "type": "res_high_po", "w": 0.35, "l": 160.08, "m": 1, "reason": "160 kohm, vcm at 0.55 vdd for the biquads' nfet tails"},
