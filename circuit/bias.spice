@@ -70,42 +70,67 @@ XMG2P1 mg2x tp2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 
 XMG2P2 g2 tn3 mg2x vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 
 * fine stage: b1 b0 select legs of the reference's unit within the group that b3 b2 selects
+* an idle leg runs into vdd, because a leg that stopped pulled its gate line for 10 us through the filter
 XMFA0 ifine mirror vss vss sky130_fd_pr__nfet_01v8 w=0.52 l=4 m=72 ad=0.151 as=0.151 pd=1.62 ps=1.62 $ 45 ua
 * group 0: codes 0 to 3, steps near 10 %
 XMFL01 fl01 mirror vss vss sky130_fd_pr__nfet_01v8 w=0.52 l=4 m=7 ad=0.151 as=0.151 pd=1.62 ps=1.62
 XMFS01 fg0 ea1 fl01 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
+XMFD01 fl01 ea1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMFE01 fl01 eb1n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMFL02 fl02 mirror vss vss sky130_fd_pr__nfet_01v8 w=0.52 l=4 m=8 ad=0.151 as=0.151 pd=1.62 ps=1.62
 XMFS02 fg0 ea2 fl02 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
+XMFD02 fl02 ea2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMFE02 fl02 eb1n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMFL03 fl03 mirror vss vss sky130_fd_pr__nfet_01v8 w=0.52 l=4 m=9 ad=0.151 as=0.151 pd=1.62 ps=1.62
 XMFS03 fg0 ea3 fl03 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
+XMFD03 fl03 ea3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMFE03 fl03 eb1n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMFG0 ifine eb1n fg0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58
 * group 1: codes 4 to 7, steps near 10 %
 XMFL11 fl11 mirror vss vss sky130_fd_pr__nfet_01v8 w=0.52 l=4 m=8 ad=0.151 as=0.151 pd=1.62 ps=1.62
 XMFS11 fg1 ea1 fl11 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
+XMFD11 fl11 ea1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMFE11 fl11 g1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMFL12 fl12 mirror vss vss sky130_fd_pr__nfet_01v8 w=0.52 l=4 m=8 ad=0.151 as=0.151 pd=1.62 ps=1.62
 XMFS12 fg1 ea2 fl12 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
+XMFD12 fl12 ea2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMFE12 fl12 g1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMFL13 fl13 mirror vss vss sky130_fd_pr__nfet_01v8 w=0.52 l=4 m=9 ad=0.151 as=0.151 pd=1.62 ps=1.62
 XMFS13 fg1 ea3 fl13 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
+XMFD13 fl13 ea3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMFE13 fl13 g1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMFG1 ifine g1 fg1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58
 * group 2: codes 8 to 11, steps of 12 to 16 %
 XMFL21 fl21 mirror vss vss sky130_fd_pr__nfet_01v8 w=0.52 l=4 m=9 ad=0.151 as=0.151 pd=1.62 ps=1.62
 XMFS21 fg2 ea1 fl21 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
+XMFD21 fl21 ea1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMFE21 fl21 g2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMFL22 fl22 mirror vss vss sky130_fd_pr__nfet_01v8 w=0.52 l=4 m=11 ad=0.151 as=0.151 pd=1.62 ps=1.62
 XMFS22 fg2 ea2 fl22 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
+XMFD22 fl22 ea2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMFE22 fl22 g2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMFL23 fl23 mirror vss vss sky130_fd_pr__nfet_01v8 w=0.52 l=4 m=15 ad=0.151 as=0.151 pd=1.62 ps=1.62
 XMFS23 fg2 ea3 fl23 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
+XMFD23 fl23 ea3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMFE23 fl23 g2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMFG2 ifine g2 fg2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58
-* group 3: codes 12 to 15, steps near 21 %
+* group 3: codes 12 to 15, steps of 21 to 25 %
 XMFL31 fl31 mirror vss vss sky130_fd_pr__nfet_01v8 w=0.52 l=4 m=15 ad=0.151 as=0.151 pd=1.62 ps=1.62
 XMFS31 fg3 ea1 fl31 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
-XMFL32 fl32 mirror vss vss sky130_fd_pr__nfet_01v8 w=0.52 l=4 m=19 ad=0.151 as=0.151 pd=1.62 ps=1.62
+XMFD31 fl31 ea1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMFE31 fl31 eb3x vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMFL32 fl32 mirror vss vss sky130_fd_pr__nfet_01v8 w=0.52 l=4 m=22 ad=0.151 as=0.151 pd=1.62 ps=1.62
 XMFS32 fg3 ea2 fl32 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
-XMFL33 fl33 mirror vss vss sky130_fd_pr__nfet_01v8 w=0.52 l=4 m=22 ad=0.151 as=0.151 pd=1.62 ps=1.62
+XMFD32 fl32 ea2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMFE32 fl32 eb3x vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMFL33 fl33 mirror vss vss sky130_fd_pr__nfet_01v8 w=0.52 l=4 m=27 ad=0.151 as=0.151 pd=1.62 ps=1.62
 XMFS33 fg3 ea3 fl33 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
+XMFD33 fl33 ea3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMFE33 fl33 eb3x vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMFG3 ifine eb3x fg3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58
 
 * coarse stage, in units of one pfet
-XMCM ifine ifine vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 m=323 ad=0.290 as=0.290 pd=2.58 ps=2.58 $ divides the fine current by 10.8
+XMCM ifine ifine vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 m=320 ad=0.290 as=0.290 pd=2.58 ps=2.58 $ divides the fine current by 10.7
 XMCB0 shp_ibq ifine vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 m=30 ad=0.290 as=0.290 pd=2.58 ps=2.58 $ coarse unit, 4.2 ua at code 0
 XMCB1 cb1 ifine vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 m=14 ad=0.290 as=0.290 pd=2.58 ps=2.58 $ +0.47 of the unit, ratio 1.47
 XMCS1 shp_ibq eb1n cb1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58

@@ -13,13 +13,13 @@ NFET_UNIT = (0.52, 4.0)
 REFERENCE_UNITS = 16
 FINE_UNITS = 72
 # the peaking time moves 0.43 to 0.45 times the log of the current at the fast corners, which trim to
-# the low codes, and 0.2 to 0.23 times at the slow ones, so the code steps grow from 10 % to 21 % and
-# every corner sees about 4 % of peaking time a code. b1 b0 select legs within the group of b3 b2:
+# the low codes, and 0.2 to 0.23 times at the slow ones, so the code steps grow from 10 % to 25 % and
+# every corner sees 4 to 5 % of peaking time a code. b1 b0 select legs within the group of b3 b2:
 # increments of the fine stage for codes 1, 2 and 3 of each group, enabled by b0|b1, b1 and b0&b1
-FINE_LEGS = ((7, 8, 9), (8, 8, 9), (9, 11, 15), (15, 19, 22))
+FINE_LEGS = ((7, 8, 9), (8, 8, 9), (9, 11, 15), (15, 22, 27))
 # the coarse stage in units of one pfet; the legs enabled by b2|b3, b3 and b2&b3
 PFET_UNIT = (1.0, 2.0)
-MASTER_UNITS = 323
+MASTER_UNITS = 320
 COARSE_UNITS = 30
 COARSE_LEGS = (14, 21, 51)
 
@@ -96,6 +96,9 @@ def rows():
     result += [
         {"device": "MFS01..MFS33", "type": "nfet_01v8", "w": 1.0, "l": 0.15, "m": 1, "reason": "leg switches"},
         {"device": "MFG0..MFG3", "type": "nfet_01v8", "w": 2.0, "l": 0.15, "m": 1, "reason": "group switches"},
+        # a leg that stopped left its drain at vss and pulled the filtered gate line, which moved every copy
+        # of the reference by 2.6 to 3.8 % for over 10 us, so an idle leg runs into vdd instead
+        {"device": "MFD01..MFE33", "type": "pfet_01v8", "w": 0.42, "l": 0.15, "m": 1, "reason": "idle-leg switches to vdd"},
         {"device": "MCS1..MCS3", "type": "pfet_01v8", "w": 2.0, "l": 0.15, "m": 1, "reason": "leg switches"},
         {"device": "logic", "type": "nfet_01v8", "w": 0.42, "l": 0.15, "m": 1, "reason": "inverters and decode"},
         {"device": "RT", "type": "res_high_po", "w": 0.35, "l": 160.08, "m": 1, "reason": "160 kohm, vcm at 0.55 vdd for the biquads' nfet tails"},

@@ -62,11 +62,11 @@ saturates it, so it follows the median of out), and moves vx and vt through two 
 buffer of its own for each, so test mode does not move out's reference. The injector's 32-segment
 res_high_po string carries 50 uA at all times (LSB about 4 mV), and its mirror gate is filtered at 32 kHz.
 A pair of transmission gates moves the bottom plate of C_inj (one Cf unit) from the top tap to the tap
-selected by the code. Code 6 is the nearest to 10 fC. The trim spans 6.8:1 from 4.2 uA at code 0.
+selected by the code. Code 6 is the nearest to 10 fC. The trim spans 7.2:1 from 4.2 uA at code 0.
 The two upper bits select coarse mirror ratios of 1, 1.47, 2.17 and 3.87, and the two lower bits select fine
 legs of their own within each of these groups, so a code moves the current by about 10% up to code 8, by 12 to
-16% up to code 11 and by about 21% above. The fast corners trim to the low codes, where the peaking time
-follows the current more closely, so every corner sees a step of about 4% of the peaking time. Every nfet
+16% up to code 11 and by 20 to 25% above. The fast corners trim to the low codes, where the peaking time
+follows the current more closely, so every corner sees a step of 4 to 5% of the peaking time. Every nfet
 of the reference, its copies and the fine stage is one unit, and the coarse stage one pfet unit, so the
 steps hold at every corner.
 
