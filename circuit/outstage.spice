@@ -9,11 +9,13 @@ XMi2p enp enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2
 
 * bias gate, faded out when idle
 * a step in the driver's supply current moves the csa input with vdd, so when en falls the bias fades
-* over several us and the clamps apply only once it has gone
+* over several us and the clamps apply only once it has gone; when en rises the driver must be awake and
+* settled well inside the 1.6 us before the first test pulse, so a booster charges the line until the
+* clamps' detector trips and the rest follows a short filter (near 0.16 us)
 XM0 ibn ibn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode of the trimmed bias, vov near 0.15
 XMbs ibn enp bs vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ carries no current
-XRb bs bias vss sky130_fd_pr__res_high_po w=0.35 l=49.3 $ 50 kOhm, with XCb a 400 kHz noise filter and a 0.4 us turn-on
-XCb bias vss sky130_fd_pr__cap_mim_m3_1 w=63.1 l=63.1 $ 8 pF, halves the step of bias when the fade chain closes; settles within the 1.6 us before the first test pulse
+XRb bs bias vss sky130_fd_pr__res_high_po w=0.35 l=9.1 $ 10 kOhm; with XCb and the diode near 0.16 us, so the last 6 % to 100 % of the current has settled long before the first test pulse (50 kOhm and 8 pF still ramped the supply current 1.6 us after test_en); the line's noise reaches out only as a current at the low closed-loop output impedance
+XCb bias vss sky130_fd_pr__cap_mim_m3_1 w=63.1 l=63.1 $ 8 pF, halves the step of bias when the fade chain closes (with 4 pF and a chain of 22 the chain's own capacitance took 26 mV off bias in the first 50 ns and out moved 10 mV)
 XMBo1 bias enb eb1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ eleven in series, near 2 MOhm; only the top one is switched, so the chain's nodes sit at vss while running instead of floating
 XMBo2 eb1 vdd eb2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ series
 XMBo3 eb2 vdd eb3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ series
@@ -33,6 +35,15 @@ XMd2n live dead vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.
 XMd2p live dead vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, as XMd2n
 XMd3n gone live vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, closes the divider switch at once
 XMd3p gone live vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ weak, opens the divider switch slowly, which keeps vt still
+
+* wake-up: while en is high and the bias is still below the clamps' threshold, a booster charges the bias
+* line and nc is held at vdd, so the compensation closes onto n1 (held at vdd by XM8) without a step
+XMw1n wake enp wk vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ nand of enp and dead, low while waking
+XMw2n wk dead vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ series
+XMw1p wake enp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ parallel
+XMw2p wake dead vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ parallel
+XMbst bias wake vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ booster, tens of ua into XCb until dead falls
+XMpc nc wake vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ precharges nc to n1's clamped level while waking
 
 * first stage
 XM5 tail bias vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 $ 80 uA, eight diode units

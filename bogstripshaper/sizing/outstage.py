@@ -17,7 +17,10 @@ UNIT_OHM = 4e3
 CLOSED_LOOP = 9e6
 MILLER = 1.6e-12
 ZERO_OHM = 4e3
-BIAS_FILTER_OHM = 50e3
+# with 50 kOhm the driver's bias still ramped its supply current 1.6 us after test_en rose, and out moved
+# through the csa input's tie to vdd; 10 kOhm with the booster settles within about 0.7 us. The 8 pF stays:
+# with 4 pF the fade chain's own capacitance took 26 mV off the line in the first 50 ns after en fell
+BIAS_FILTER_OHM = 10e3
 BIAS_FILTER_CAP = 8e-12
 # the idle fade: nfets at the kit's longest length in series, near 0.19 MOhm each at tt; only the top one is
 # switched, so the chain's nodes are pulled to vss while running; at w = 0.42 the kit has no valid model bin at ss and 70 C
@@ -73,12 +76,15 @@ def rows():
 
     return [
         row("XM0", "nfet_01v8", 2.0, 0.5, f"diode, gm/id {gm_id(nfet, 0.5, REFERENCE, 2.0):.1f} at 10 ua"),
-        row("XRb", "res_high_po", 0.35, poly_length(BIAS_FILTER_OHM), "bias line filter, 400 khz with xcb, 0.4 us turn-on"),
+        row("XRb", "res_high_po", 0.35, poly_length(BIAS_FILTER_OHM), "bias line filter, near 0.16 us with xcb and the diode"),
         row("XCb", "cap_mim_m3_1", mim_side(BIAS_FILTER_CAP), mim_side(BIAS_FILTER_CAP), "8 pf bias filter and fade, halves the step when the chain closes"),
         row("XMBo1..11", "nfet_01v8", 0.5, 20.0,
             f"{fade / 1e6:.1f} mohm in series, the bias fades in {fade * BIAS_FILTER_CAP * 1e6:.0f} us when idle"),
         row("XMdt", "nfet_01v8", 2.0, 0.5, f"copy of the diode against a {PULL_UP * 1e6:.1f} ua pull-up"),
         row("XMpu", "pfet_01v8", 0.5, 20.0, "pull-up of the late clamps"),
+        row("XMbst", "pfet_01v8", 1.0, 1.0, "booster, charges xcb while en is high and the detector has not tripped"),
+        row("XMpc", "pfet_01v8", 1.0, 0.15, "holds nc at n1's clamped level while waking, so xm9 closes without a step"),
+        row("XMw*", "nfet_01v8", 0.42, 0.15, "nand of enp and dead that enables the booster and the precharge"),
         row("XMd3p", "pfet_01v8", 0.5, 20.0, "weak pull-up, opens the divider switch slowly"),
         row("XM5", "nfet_01v8", 16.0, 0.5, f"eight 2 um fingers, {TAIL * 1e6:.0f} ua tail"),
         row("XM1, XM2", "nfet_01v8", 40.0, 1.0,
