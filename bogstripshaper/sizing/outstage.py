@@ -82,7 +82,7 @@ def rows():
             f"{fade / 1e6:.1f} mohm in series, the bias fades in {fade * BIAS_FILTER_CAP * 1e6:.0f} us when idle"),
         row("XMdt", "nfet_01v8", 2.0, 0.5, f"copy of the diode against a {PULL_UP * 1e6:.1f} ua pull-up"),
         row("XMpu", "pfet_01v8", 0.5, 20.0, "pull-up of the late clamps"),
-        row("XMbs", "nfet_01v8_lvt", 1.0, 0.15, "bias switch, low threshold: it passes the diode's 0.83 v at slow_cold with 1.62 v on its gate"),
+        row("XMbs", "nfet_01v8_lvt", 4.0, 0.15, "bias switch, low threshold: it passes the diode's 0.83 v at slow_cold with 1.62 v on its gate"),
         row("XMbst", "pfet_01v8", 1.0, 1.0, "booster, charges xcb while en is high and the detector has not tripped"),
         row("XMpc", "pfet_01v8", 1.0, 0.15, "holds nc at n1's clamped level while waking, so xm9 closes without a step"),
         row("XMw*", "nfet_01v8", 0.42, 0.15, "nand of enp and dead that enables the booster and the precharge"),

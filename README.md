@@ -55,7 +55,9 @@ bottom end sits on vx. Half of its bias follows the trim, so its bandwidth follo
 driver is the same circuit fed from the same biquad node and referred to vt. While test_en is low its
 output devices are off, its bias fades over a few microseconds before its clamps close (a faster step in
 its supply current would move the CSA input with vdd), and its divider is opened below the top leg, so the
-63 idle drivers on the test bus leave about 10 pF of junctions on it.
+63 idle drivers on the test bus leave about 10 pF of junctions on it. When test_en rises a booster charges
+its bias line until the clamps' detector trips and its Miller capacitor is precharged to the clamped level
+of its gate, so the driver has settled about 0.5 us later, well before the first test pulse.
 
 The baseline holder compares out with vbl, slews a 20 pF MIM with at most 100 nA (a few mV of error
 saturates it, so it follows the median of out), and moves vx and vt through two filtered attenuators and a
