@@ -72,7 +72,9 @@ XR6 r5 ns vss sky130_fd_pr__res_high_po w=1 l=11.13 $ unit
 XR7 fb vx vss sky130_fd_pr__res_high_po w=1 l=11.13 $ unit
 * the divider opens below the top leg, so an idle driver leaves only R1 to R6 and one junction on the bus,
 * not the input gate at fb; there the switch adds to 24 kOhm instead of 4 kOhm
-XM12 ns gone fb fb sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=16 ad=34.8 as=39.15 pd=244.6 ps=275.2 $ own well on fb; 0.56 kOhm at slow_cold, gain +2 %, 60 Ohm at tt; drains on the bus side
+* a regular pfet here had 0.87 V of gate drive against a 0.99 V threshold at sf, 1.62 V, -20 C, so its
+* resistance raised the gain to 9.4 for small pulses and compressed large ones
+XM12 ns gone fb fb sky130_fd_pr__pfet_01v8_lvt w=240 l=0.35 nf=16 ad=34.8 as=39.15 pd=244.6 ps=275.2 $ low threshold, own well on fb; drains on the bus side
 
 Cw_out out vss 20f $ wire estimate
 Cw_n1 n1 vss 5f $ wire estimate

@@ -34,9 +34,10 @@ HEAD_OHM = 716.0
 # res_high_po at w=1: 325 ohm a square after a 300 ohm head
 SHEET_OHM = 325.0
 HEAD_OHM_WIDE = 299.5
-# pfet switch in its own well at fb (0.55 vdd): about 134 kohm um at slow_cold, 14 kohm um at tt; it sits in
-# the top leg, so its resistance counts against 24 kohm, and the idle bus sees neither fb nor the input gate
-SWITCH_OHM_UM = 134e3
+# low-threshold pfet switch in its own well at fb (0.55 vdd): about 16 kohm um at slow_cold and 19 kohm um at
+# sf, 1.62 V, -20 C; it sits in the top leg, so its resistance counts against 24 kohm, and the idle bus sees
+# neither fb nor the input gate
+SWITCH_OHM_UM = 19e3
 SWITCH_WIDTH = 240.0
 
 
@@ -94,8 +95,8 @@ def rows():
         row("XM6", "pfet_01v8", 64.0, 0.5, f"output, gm/id {gm_id(pfet, 0.5, 65e-6, 64.0):.1f} at 65 ua, eight fingers"),
         row("XM7", "nfet_01v8", 18.0, 0.5, f"nine diode fingers, {SINK * 1e6:.0f} ua sink"),
         row("XM9", "nfet_01v8", 4.0, 0.15, "compensation switch at the level of n1, near 0.5 kohm"),
-        row("XM12", "pfet_01v8", SWITCH_WIDTH, 0.15,
-            f"divider switch below the top leg in its own well on fb, {switch:.0f} ohm at slow_cold, "
+        row("XM12", "pfet_01v8_lvt", SWITCH_WIDTH, 0.35,
+            f"divider switch below the top leg in its own well on fb, {switch:.0f} ohm at the worst crossing, "
             f"gain {switch / (GAIN * UNIT_OHM) * 100:+.1f} %"),
         row("XM8, XMi*, XMd*", "nfet_01v8", 0.42, 0.15, "enable logic and idle clamps"),
         row("XCc", "cap_mim_m3_1", mim_side(MILLER), mim_side(MILLER),
