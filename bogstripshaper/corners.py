@@ -17,6 +17,7 @@ PAIR = re.compile(r"(\w+)=(-?[0-9.eE+-]+)")
 COLUMNS = (
     ("code", "trim", "code", "{:.0f}"),
     ("peaking time, ns", "trim", "peaking_ns", "{:.1f}"),
+    ("step at the code, %", "trim", "step_pct", "{:.1f}"),
     ("gain, mV/fC", "trim", "gain_mv_fc", "{:.2f}"),
     ("ENC at 50 pF, e", "noise", "enc_e", "{:.0f}"),
     ("worst event error, %", "sim", "event_error_pct", "{:.2f}"),
