@@ -222,3 +222,44 @@ F6) changed the CSA and the references, and a check of that revised plan found G
      - high
      - The budget carries the measured biquads; the fast_hot total is about 995 e.
      - noise bench with contributors grouped by block
+
+Check of the amended trim, test driver and divider switch
+---------------------------------------------------------
+
+The extracted channel and the crossed corners changed three parts of the plan: the trim became a graded
+code, the test driver got a wake-up path, and the output stage's divider switch became a low-threshold
+device. The amended plan was checked by hand against the specification, without the circuits, and the
+cases below are what that check found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 32 20
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - H1
+     - The driver's quiescent current (0.14 to 0.2 mA) through the bench's 0.2 Ohm supply is a 28 to
+       40 uV step of vdd, which the CSA reads as 1.4 to 2.0 fC (21 to 30 mV at out) if it stops at
+       once when test_en falls, inside the quiet window after busy falls.
+     - high
+     - Already in the circuit: the driver's bias fades over several microseconds through its fade
+       chain before its clamps close, so the fall of test_en moves out by 3.6 mV at tt.
+     - sim bench (quiet window from the fall of busy, either sign)
+   * - H2
+     - The graded code's steps (about 10 % of current a code to code 8, 12 to 16 % to code 11, 21 to
+       25 % above) give up to 5.3 % of tp a step at codes 9 to 11 with tt's exponent of 0.35, so the
+       trim residual can reach 2.65 % against the 2 % of the peaking-time and gain budgets.
+     - low
+     - The budgets carry a residual of 2.7 % (peaking time 4.3 % of the 5 % window, gain -9.2 % of the
+       -9.7 %); make corners prints the step at the chosen code at every crossing.
+     - trim bench (step_pct), make corners table
+   * - H3
+     - A low-threshold pfet for the divider switch in the output stage only would make the test
+       driver's divider differ from the output stage's, 150 Ohm in the wrong leg costing 3.1 %.
+     - low
+     - None needed: the output stage and the test driver are one subcircuit, so both switches are the
+       same device in the same leg.
+     - trim bench (test-path difference), injector bench
