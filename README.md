@@ -195,13 +195,39 @@ table below is its output, copied as printed.
 | ff_1v98_70c_rchigh | ff | 1.98 | 70 | high | 11 | 171.8 | 16.09 | 1016 | 3.42 | 129 |
 
 The trim runs of the first eight points reached the 30-minute time-out behind the CI run, so their code,
-peaking time and gain are missing. The channel gives no pulse at all at fs, -20 C at either supply (the
-CSA output sits at the rail), so every bench fails there. The other misses are the gain at sf, 1.62 V,
--20 C (17.65 mV/fC, with a 24% event error), at sf, 1.62 V, 70 C (13.94), at ss, 1.62 V, 70 C with res and
-cap low (13.12) and at ff, 1.98 V, -20 C with res and cap low (13.93, at code 0 with no code to spare); the
-event error at ss, 1.62 V, -20 C with res and cap low (7.96%); the CSA headroom at fs, 1.62 V, 70 C (32 mV)
-and ff, 1.62 V, 70 C (46 mV); and the ENC above 1000 e at every hot point. Each is a row of
-signoff/pending.
+peaking time and gain are missing from this table. The channel gave no pulse at fs, -20 C at either supply,
+because the operating-point solver left the CSA output at the rail (a transient from that state settles on
+the baseline, so it is no DC solution of the circuit).
+
+After the trim's span, the driver's wake-up and the divider switch were changed, single points were run
+again with `signoff sim corners/crossings.toml BENCH --corner NAME --samples 0`, on the shaper's schematic
+and the netlist of 2c7eaed, except the two points marked extracted, which ran on the extracted shaper and
+the netlist of db138b9 (the trim's final code, before the driver's wake-up and the divider switch).
+
+| point | bench | code | peaking time, ns | step, % | gain, mV/fC | worst event error, % |
+|---|---|---|---|---|---|---|
+| ss_1v62_m20c | trim | 6 | 171.4 | 3.3 | 14.48 | |
+| ss_1v62_70c | trim | 9 | 174.6 | 4.1 | 14.50 | |
+| ss_1v98_m20c | trim | 4 | 176.0 | 3.6 | 15.18 | |
+| ss_1v98_70c | trim | 8 | 173.9 | 4.0 | 15.32 | |
+| ff_1v62_m20c | trim | 6 | 170.9 | 3.2 | 14.63 | |
+| ff_1v62_70c | trim | 9 | 173.9 | 4.2 | 14.52 | |
+| ff_1v98_m20c | trim | 4 | 175.9 | 3.6 | 15.23 | |
+| ff_1v98_70c | trim | 8 | 173.4 | 4.0 | 15.37 | |
+| ff_1v98_m20c_rclow, extracted | trim | 2 | 176.1 | 3.4 | 14.53 | |
+| ss_1v62_70c_rchigh, extracted | trim | 14 | 171.6 | 4.3 | 15.55 | |
+| sf_1v62_m20c | sim | 5 | | | 11.40 | 3.05 |
+| ss_1v62_m20c_rclow | sim | 2 | | | 12.82 | 2.25 |
+
+The two extreme points keep one code to spare at each end (codes 2 and 14 on the extracted shaper). The
+24% event error at sf, 1.62 V, -20 C came from the output stage's divider switch, which barely conducted
+there and raised the stage's gain for small pulses; with a low-threshold switch the event error is 3.05%,
+but the gain at that point and at ss, 1.62 V, -20 C with res and cap low falls below 14 mV/fC, because the
+vx buffer's input pair leaves saturation behind its slow pfet mirror and vx follows out during the pulse.
+The misses that remain are the gain at those two points and at the two points with res and cap low
+(13.12 and 13.93 mV/fC on b7c57e5, where biquad 1's peak follows the untrimmed tau_0), the CSA headroom at
+fs and ff, 1.62 V, 70 C (32 and 46 mV), the ENC above 1000 e at every hot point, and the operating point at
+fs, -20 C. Each is a row of signoff/pending.
 
 ### Shaper core
 
