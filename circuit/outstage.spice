@@ -13,9 +13,9 @@ XMi2p enp enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2
 * settled well inside the 1.6 us before the first test pulse, so a booster charges the line until the
 * clamps' detector trips and the rest follows a short filter (near 0.16 us)
 XM0 ibn ibn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode of the trimmed bias, vov near 0.15
-XMbs ibn enp bs vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ carries no current; low threshold, because a regular nfet passing the bias level (0.83 V at slow_cold) with its gate at vdd was almost off there and the bias crept for microseconds after test_en rose
-XRb bs bias vss sky130_fd_pr__res_high_po w=0.35 l=9.1 $ 10 kOhm; with XCb and the diode near 0.16 us, so the last 6 % to 100 % of the current has settled long before the first test pulse (50 kOhm and 8 pF still ramped the supply current 1.6 us after test_en); the line's noise reaches out only as a current at the low closed-loop output impedance
-XCb bias vss sky130_fd_pr__cap_mim_m3_1 w=63.1 l=63.1 $ 8 pF, halves the step of bias when the fade chain closes (with 4 pF and a chain of 22 the chain's own capacitance took 26 mV off bias in the first 50 ns and out moved 10 mV)
+XMbs ibn enp bs vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low threshold, a regular nfet barely passed the 0.83 V bias at slow_cold
+XRb bs bias vss sky130_fd_pr__res_high_po w=0.35 l=9.1 $ 10 kOhm, near 0.16 us with XCb and the diode
+XCb bias vss sky130_fd_pr__cap_mim_m3_1 w=63.1 l=63.1 $ 8 pF, halves the step of bias when the fade chain closes
 XMBo1 bias enb eb1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ eleven in series, near 2 MOhm; only the top one is switched, so the chain's nodes sit at vss while running instead of floating
 XMBo2 eb1 vdd eb2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ series
 XMBo3 eb2 vdd eb3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ series
