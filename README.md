@@ -103,40 +103,46 @@ through that block's own transistor inverters.
 
 ## Results
 
-Every figure below is from the CI run of commit b7c57e5 (.ci/run on a clean clone with an empty HOME), with
-the shaper simulated from its extraction and the other blocks from their schematics with junction areas and
-estimated wire loads. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -20 C, res and cap high) and
-fast_hot (ff, 1.98 V, 70 C, res and cap low). Rows marked open are on signoff/pending.
+Every figure below is from the CI run of commit b052060 (.ci/run on a clean clone with an empty HOME,
+34 minutes), with the shaper simulated from its extraction and the other blocks from their schematics with
+junction areas and estimated wire loads. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -20 C,
+res and cap high) and fast_hot (ff, 1.98 V, 70 C, res and cap low). Rows marked open are on
+signoff/pending.
 
 | figure | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| trim code chosen (of 0 to 15) | | 7 | 12 | 5 |
-| peaking time at out after trim, ns | 161.5 to 178.5 | 175.8 | 168.5 | 169.3 |
-| peaking time after trim, 8 mismatch seeds, ns | 161.5 to 178.5 | 170.9 to 176.4 | | |
-| gain at 10 fC after trim, mV/fC | 14 to 17 | 15.51 | 16.88 | 15.03 |
-| gain after trim, 8 mismatch seeds, mV/fC | | 15.01 to 15.92 | | |
-| INL over 2 to 40 fC, % of the 40 fC peak | at most 2 | 0.11 | 0.46 | 0.24 |
-| largest OTA differential input at 40 fC, mV | | 84.7 | 88.8 | 81.7 |
-| ENC at 50 pF, e rms | at most 1000 | 946 | 860 | 1091 (open) |
-| baseline, 10 mismatch seeds, mV | 338 to 362 | 344.4 to 356.0 | 345.0 to 355.7, one seed open | 344.7 to 356.7 |
-| held voltage's distance to its span's ends, mV | at least 100 (own) | 360 or more | 179 or more, one seed open | 458 or more |
-| gain through the injector at code 6, % | -3 to 3 | -4.04 (open) | -0.35 | -0.04 |
-| supply power, mW | at most 7 | 6.28 | | |
-| whole channel with the sequencer, worst event error, % | at most 5 | 3.95 | 4.25 | 2.18 |
-| worst phase margin, 2 pF / 50 pF input, deg | at least 45 | 55.2 / 59.6 | 56.3 / 66.2 | 55.0 / 48.5 |
-| start-up to within 12 mV of a 338 to 362 mV baseline, us | at most 1000 | 119.5 | 117.5 | 242.9 |
-| pulse at twice the peaking time, % of peak | at most 22.5 (own) | 11.3 | 20.0 | 6.3 |
-| test_out minus out peaking time, ns | | 2.5 | 6.3 | 3.2 |
-| shift of a bare (2 pF) input, ns | | 17.6 | 16.4 | 18.7 |
+| trim code chosen (of 0 to 15) | | 9 | 11 | 6 |
+| trim step at that code, % of the peaking time | | 4.1 | 4.9 | 3.5 |
+| peaking time at out after trim, ns | 161.5 to 178.5 | 171.6 | 176.0 | 171.4 |
+| peaking time after trim, 8 mismatch seeds, ns | 161.5 to 178.5 | 167.5 to 174.7 | | |
+| gain at 10 fC after trim, mV/fC | 14 to 17 | 15.77 | 15.52 | 14.91 |
+| gain after trim, 8 mismatch seeds, mV/fC | | 14.96 to 16.08 | | |
+| INL over 2 to 40 fC, % of the 40 fC peak | at most 2 | 0.11 | 0.07 | 0.23 |
+| largest OTA differential input at 40 fC, mV | | 86.2 | 86.8 | 80.9 |
+| ENC at 50 pF, e rms | at most 1000 | 948 | 836 | 1092 (open) |
+| baseline, 10 mismatch seeds, mV | 338 to 362 | 345.3 to 351.5 | 345.3 to 351.0 | 346.1 to 352.0, one seed open |
+| held voltage's distance to its span's ends, mV | at least 100 (own) | 318 or more | 166 or more | 431 or more, one seed open |
+| gain through the injector at code 6, % | -3 to 3 | -1.88 | -1.88 | -1.92 |
+| supply power, mW | at most 7 | 6.57 | | |
+| whole channel with the sequencer, worst event error, % | at most 5 | 2.19 | 3.06 | 2.06 |
+| worst phase margin, 2 pF / 50 pF input, deg | at least 45 | 55.1 / 59.6 | 56.3 / 66.2 | 54.8 / 48.2 |
+| start-up to within 12 mV of a 338 to 362 mV baseline, us | at most 1000 | 122.4 | 119.3 | 250.0 |
+| smallest V_DS - V_DSsat of the CSA and stage 1 at 50 fC, mV | at least 50 (own) | 122.8 | 66.9 | 135.9 |
+| pulse at twice the peaking time, % of peak | at most 22.5 (own) | 12.1 | 17.1 | 5.9 |
+| baseline shift under 20 fC at 60 kHz, mV | at most 5 (stretch) | 0.0001 | 0.0006 | 0.0025 |
+| ENC at 100 pF, e rms | at most 1800 (stretch) | 1585 | 1385 | 1831 |
+| test_out minus out peaking time, ns | | 2.9 | 3.5 | 4.0 |
+| shift of a bare (2 pF) input, ns | | 17.6 | 16.6 | 18.8 |
 
-The gain moves by +8.8% from tt to slow_cold and -3.1% to fast_hot after the trim, inside the window of
-plus or minus 9.7% around 15.5 mV/fC. The trim chooses codes 5 to 12 of 0 to 15 at the locked corners,
-with steps of 2.4 to 4.2% of the peaking time at the chosen code. The tester trims test_out to 175.9 ns,
-170 ns plus a constant test-path difference of 5.9 ns, the middle of the differences measured on the
-extracted channel while it was trimmed (4.4 to 7.4 ns over the corners). The spread in this run is 2.5 to
-6.3 ns over the corners and 1.7 to 4.8 ns over the eight seeds at tt, against the 1 ns that the plan allows,
-so out lands 3 to 6 ns from 170 ns. The first test pulse after test_en rises reads about 2% lower than the
-later ones at tt, which is why the injector row is open.
+The gain moves by -1.6% from tt to slow_cold and -5.5% to fast_hot after the trim, inside the window of
+plus or minus 9.7% around 15.5 mV/fC. The trim chooses codes 6 to 11 of 0 to 15 at the locked corners and
+codes 2 to 14 over the crossings. The tester trims test_out to 175.9 ns, 170 ns plus a constant test-path
+difference of 5.9 ns. In this run the difference is 2.9 to 4.0 ns over the corners and 1.2 to 5.4 ns over
+the eight seeds at tt, so out lands 1.4 to 6 ns above 170 ns. The corners' spread (1.1 ns) is now near the
+1 ns that the plan allows, and a target near 3.4 ns would centre out. The baseline bench refused one run of
+30, fast_hot seed 2, whose operating point the solver did not find (source stepping failed at code 0), and
+the injector's test pulses read about 2% low at every corner, most of it the driver's supply current
+through the bench's 0.2 Ohm supply resistance.
 
 ### ENC against the budget
 
@@ -145,17 +151,17 @@ budget at fast_hot.
 
 | group | tt | slow_cold | fast_hot | budget, fast_hot |
 |---|---|---|---|---|
-| input device | 670 | 607 | 771 | 770 |
-| folding sink | 287 | 241 | 368 | 255 |
-| CSA load, cascodes, shifter and replica | 278 | 268 | 313 | 250 |
-| stage 1 with its dividers | 276 | 260 | 301 | 200 |
-| biquads | 366 | 319 | 424 | 417 |
-| output stage | 181 | 185 | 188 | 150 |
-| holder and its buffers | 146 | 137 | 163 | 100 |
-| bias | 118 | 101 | 149 | 150 (with other) |
-| injector | 69 | 80 | 60 | |
-| other (bench sources, idle drivers) | 49 | 46 | 55 | |
-| total | 946 | 860 | 1091 | about 995 |
+| input device | 677 | 587 | 772 | 770 |
+| folding sink | 290 | 233 | 370 | 255 |
+| CSA load, cascodes, shifter and replica | 280 | 261 | 314 | 250 |
+| stage 1 with its dividers | 276 | 254 | 303 | 200 |
+| biquads | 362 | 321 | 429 | 417 |
+| output stage | 177 | 180 | 187 | 150 |
+| holder and its buffers | 137 | 132 | 158 | 100 |
+| bias | 112 | 90 | 141 | 150 (with other) |
+| injector | 69 | 78 | 60 | |
+| other (bench sources, idle drivers) | 50 | 45 | 55 | |
+| total | 948 | 836 | 1092 | about 995 |
 
 The folding sink's device adds about 0.8 times its degeneration's noise, so 0.6 V of degeneration gives
 more than the 4kT I / 0.5 V of the budget. Every group but the input device and the biquads is above its
@@ -260,6 +266,5 @@ Other tools: ngspice 45 with d_cosim, Icarus Verilog, Magic, netgen and KLayout 
 shaper), Python 3 with numpy, scipy, matplotlib, pytest and gdstk (installed by .ci/run from PyPI), and
 the SKY130 PDK under $PDK_ROOT.
 
-The whole of .ci/run took 42 minutes of wall time and 272 CPU-minutes on this machine's 8 cores in the CI run of
-b7c57e5, 40 of them in the channel's benches, whose sim runs took about 16 minutes each with the extracted
-shaper beside seven other runs.
+The whole of .ci/run took 34 minutes of wall time on this machine's 8 cores in the CI run of b052060, 33 of
+them in the channel's benches (the spec check's 1997 s).
