@@ -53,11 +53,9 @@ def fingers(text, subckt, nets):
 def stand_ins(text, subckt, device, cell=None):
     """The devices of a netlist that stand for one schematic device: the device itself where the
     netlist has it, else every finger with its nets in the schematic circuit/CELL.spice."""
-    names = [name for name, _, _ in instances(text, subckt)]
-    if device in names:
-        return [device]
-    if any(name.lower() == device.lower() for name in names):
-        return [name for name in names if name.lower() == device.lower()]
+    same = [name for name, _, _ in instances(text, subckt) if name.lower() == device.lower()]
+    if same:
+        return same
     cell = cell or subckt
     schematic = {name.lower(): (nodes, model) for name, nodes, model in instances((ROOT / "circuit" / f"{cell}.spice").read_text(), cell)}
     if device.lower() not in schematic:

@@ -12,7 +12,7 @@ from .measure import MeasureError, read_table
 from .spice import CHANNEL, Context, SimulationError, stand_ins, subcircuit
 from .trimmed import search_code
 
-# loop name, subcircuit, device whose gate is broken (by its nets in the drawn shaper), instance in the channel,
+# loop name, subcircuit, device whose gate is broken (its fingers in the drawn shaper), instance in the channel,
 # test_en
 LOOPS = (
     ("csa", "csa", "XM1", "xcsa", 0),
