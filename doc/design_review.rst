@@ -246,7 +246,8 @@ cases below are what that check found.
        once when test_en falls, inside the quiet window after busy falls.
      - high
      - Already in the circuit: the driver's bias fades over several microseconds through its fade
-       chain before its clamps close, so the fall of test_en moves out by 3.6 mV at tt.
+       chain before its clamps close, so the fall of test_en moves out by 3.6 mV at tt (a run outside CI on the driver's
+       final circuit, before the trim's graded code).
      - sim bench (quiet window from the fall of busy, either sign)
    * - H2
      - The graded code's steps (about 10 % of current a code to code 8, 12 to 16 % to code 11, 21 to

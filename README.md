@@ -237,7 +237,7 @@ fs, -20 C. Each is a row of signoff/pending.
 
 ### Shaper core
 
-The drawn shaper is 114.7 um by 443.4 um with about 55 pF of MIM over its devices. In the CI run it has
+The drawn shaper is 114.7 um by 443.4 um with about 55 pF of MIM over its devices. In the CI run of b052060 it has
 zero DRC errors in Magic's full rules and the kit's KLayout deck, netgen matches it to circuit/shaper.spice,
 its own row (peaking time at bq2 for a 10 fC step through 1 kOhm, mid-trim bias) holds at the three
 corners, and the planted layout fault (a well tap of biquad 1's centroid pair on the wrong source) is caught
