@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNERS := tt slow_cold fast_hot
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all idle gmid sizing rtl sim trim corners test pytest signoff core extract picture model datasheet clean
+.PHONY: all idle gmid sizing rtl logic sim trim corners test pytest signoff core extract picture model datasheet clean
 
 all: gmid rtl idle core
 
@@ -24,6 +24,9 @@ rtl: build/rtl/sequencer.vvp
 build/rtl/sequencer.vvp: rtl/sequencer.sv rtl/sequencer_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ -s sequencer_cosim rtl/sequencer_cosim.sv rtl/sequencer.sv
+
+logic:
+	$(PYTHON) benches/logic.py
 
 sim: all
 	signoff sim signoff/channel.toml sim --corner tt

@@ -244,12 +244,63 @@ corners, and the planted layout fault (a well tap of biquad 1's centroid pair on
 by LVS. The extraction adds about 0.7 pF to each biquad node and lengthens the untrimmed peaking time by
 about 8%, which the trim takes up.
 
+### Sequencer
+
+The sequencer is checked in Icarus against a cycle-level model (benches/sequencer_model.sv) that is
+written from its described behaviour and shares no code with rtl/sequencer.sv. The model counts cycles
+from the clock edge that accepts start and derives every output from that count: test_en and busy rise on
+that edge, inject rises 16 cycles later, stays high for 8 x period cycles and low for as many, N times,
+and test_en and busy fall 16 x period cycles after the last low half. A period of 0 or 1 counts as 2.
+dac_code holds the latched amplitude while busy is high and is zero otherwise. A start sampled on the
+edge where busy falls is still ignored, because busy is high at that edge.
+
+benches/sequencer_tb.sv drives the sequencer and the model from the same inputs and compares the four
+outputs on every cycle. Each directed case also counts the rising edges of inject, its high cycles, the
+lead from busy to the first inject and the cycles of busy, and checks them against the cycle arithmetic.
+Every difference adds one to failures. Reset is asserted between clock edges with start held high, and
+the outputs must be zero at once and stay zero until it is released.
+
+| case | stimulus | checked |
+|---|---|---|
+| idle | 20 cycles with no start | every output low |
+| single_step | amplitude 6, one step, period 2 | lead of 16 cycles, 16 high, 16 low, tail of 32 |
+| three_steps_period_3 | three steps, period 3 | 24 high and 24 low per step, tail of 48 |
+| period_0_as_2, period_1_as_2 | two steps at period 0 and at period 1 | timing of period 2 |
+| pulses_0 | start with pulses 0 | nothing for 60 cycles |
+| start_in_lead_high_low_tail | a second start in each phase, with other inputs | ignored |
+| inputs_latched | amplitude, pulses and period changed after start | the latched values hold |
+| start_on_last_busy_edge | start on the edge where busy falls | ignored |
+| back_to_back | three commands, each on the first idle cycle | all three run |
+| amplitude_31_pulses_255 | largest amplitude and step count at period 2 | 255 steps, dac_code 31 |
+| period_255 | one step at the longest period | 2040 cycles high, tail of 4080 |
+| reset_idle, reset_lead, reset_high, reset_low, reset_tail, reset_last_tail_cycle | reset in each state, then one step | outputs cleared at once, normal step after release |
+| seeded | 40 commands from a fixed seed, with inputs and start moving every cycle while busy | every output on every cycle |
+
+The reset test (benches/sequencer_reset_tb.sv) powers up four copies with every register unknown: one with
+no clock edge and unknown inputs, one with rst_n low from time zero, one with floating inputs and one with
+a command held on its inputs. Every output of every copy must be known from the assertion of reset
+(from the first clock edge for the copy whose rst_n never falls, since the simulator sees no falling edge
+there) through the release of reset and one command. Each output found X or Z at a check counts as one
+unknown output.
+
+`make logic` runs both through benches/logic.py, which prints failures and unknown_outputs. The logic
+bench of signoff/channel.toml holds both to zero at tt alone, since no analog corner bears on them. The
+script exits non-zero on a compile or simulation error, a time-out, or a figure that is missing or
+unreadable, while a mismatch is left to the row. `signoff sim signoff/channel.toml logic --corner tt`
+gave failures = 0 over 25695 compared cycles and unknown_outputs = 0 over 579 checks.
+
+The planted logic fault (tests/faults/sequencer_clamp.patch) makes the period clamp compare against 1
+instead of 2. On a patched copy the bench gave failures = 11402, from the cases period_1_as_2,
+back_to_back and seeded. signoff's faults check was not run on it here, because it first runs every row
+of the configuration on a clean copy.
+
 ## Use
 
     make sim     # the whole channel with the sequencer under d_cosim at the typical corner
     make test    # pytest, then signoff run on each configuration in signoff/
 
-`make trim` runs the trim search at the three corners and prints each code, `make corners` runs the
+`make trim` runs the trim search at the three corners and prints each code, `make logic` runs the
+sequencer's testbench and reset test in Icarus, `make corners` runs the
 shortest benches at every crossing of the specification's ranges and prints one table (`--schematic` in
 bogstripshaper.corners takes the shaper's schematic), `make core` draws the shaper into
 build/layout/shaper.gds, `make extract` extracts it with `signoff extract`, `make picture` draws
