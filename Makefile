@@ -56,8 +56,11 @@ extract: core
 picture: core
 	$(PYTHON) layout/picture.py build/layout/shaper.gds doc/shaper_layout.png
 
-model datasheet:
+model:
 	@echo "make $@: not built yet, see signoff/pending" >&2; exit 1
+
+datasheet: all model
+	$(PYTHON) -m bogstripshaper.datasheet write
 
 clean:
 	rm -rf build
