@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNERS := tt slow_cold fast_hot
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all idle gmid sizing rtl sim trim corners test pytest signoff core extract picture model datasheet clean
+.PHONY: all idle gmid sizing rtl sim trim corners flow test pytest signoff core extract picture model datasheet clean
 
 all: gmid rtl idle core
 
@@ -33,6 +33,9 @@ trim: all
 
 corners: all
 	$(PYTHON) -m bogstripshaper.corners
+
+flow:
+	$(PYTHON) -m bogstripshaper.flow
 
 pytest:
 	$(PYTHON) -m pytest -q tests
