@@ -244,9 +244,34 @@ corners, and the planted layout fault (a well tap of biquad 1's centroid pair on
 by LVS. The extraction adds about 0.7 pF to each biquad node and lengthens the untrimmed peaking time by
 about 8%, which the trim takes up.
 
+### Sequencer flow
+
+The sequencer is taken from rtl/sequencer.sv through the kit's stock OpenROAD flow (ORFS, platform
+sky130hd) with the configuration in flow/. Synthesis reads the RTL through Yosys's slang front end, and
+placement, clock tree, routing and timing repair run at two corners: slow (ss, 100 C, 1.60 V) and fast
+(ff, -40 C, 1.95 V), the kit's Liberty views nearest the ends of the specification's ranges (it has no ff
+view above 1.95 V). The clock is the 10 MHz slow-control clock with 0.2 ns of uncertainty. Every other port
+has 20 ns of input or output delay for setup, and 1 ns at inputs and 0 ns at outputs for hold. The 5% derate (early 0.95, late 1.05) is set in flow/constraint.sdc, so that
+repair sees it, and again in flow/corners.tcl, which reports the worst setup and hold path of each corner
+after the final extraction. The bench prints the worst of the two corners, and the route violations are
+the detailed router's last DRC count plus the nets that fail the antenna check after routing.
+
+In `signoff sim signoff/channel.toml flow --corner tt` on bfad514 the flow took 2.2 minutes on two cores:
+
+| figure | slow | fast | row |
+|---|---|---|---|
+| setup slack | 76.19 ns | 78.67 ns | at least 0 |
+| hold slack | 0.088 ns | 0.093 ns | at least 0 |
+| route violations (DRC and antenna) | 0 | | at most 0 |
+
+The block has 271 logic cells, 40 of them registers, on a die of 91.7 um by 91.7 um at 45% core
+utilisation after repair. Repair after the clock tree inserted one hold buffer, and the worst hold path is
+the removal check of rst_n at the slow corner.
+
 ## Use
 
     make sim     # the whole channel with the sequencer under d_cosim at the typical corner
+    make flow    # the sequencer through the OpenROAD flow into build/flow/, with its slack and violations
     make test    # pytest, then signoff run on each configuration in signoff/
 
 `make trim` runs the trim search at the three corners and prints each code, `make corners` runs the
@@ -263,7 +288,7 @@ SIGNOFF OPEN means that everything that failed is listed in signoff/pending, whi
 met and every part not yet built, with its reason.
 
 Other tools: ngspice 45 with d_cosim, Icarus Verilog, Magic, netgen and KLayout (used by `signoff` for the
-shaper), Python 3 with numpy, scipy, matplotlib, pytest and gdstk (installed by .ci/run from PyPI), and
+shaper), OpenROAD and Yosys with the OpenROAD flow scripts at $FLOW_HOME, Python 3 with numpy, scipy, matplotlib, pytest and gdstk (installed by .ci/run from PyPI), and
 the SKY130 PDK under $PDK_ROOT.
 
 The whole of .ci/run took 34 minutes of wall time on this machine's 8 cores in the CI run of b052060, 33 of
