@@ -2,10 +2,9 @@ export DESIGN_NAME = sequencer
 export PLATFORM    = sky130hd
 
 export PROJECT_ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
-export SEQUENCER_SDC = $(PROJECT_ROOT)/flow/constraint.sdc
 
 export VERILOG_FILES = $(PROJECT_ROOT)/rtl/sequencer.sv
-export SDC_FILE      = $(SEQUENCER_SDC)
+export SDC_FILE      = $(PROJECT_ROOT)/flow/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 
 # corners
