@@ -256,7 +256,7 @@ repair sees it, and again in flow/corners.tcl, which reports the worst setup and
 after the final extraction. The bench prints the worst of the two corners, and the route violations are
 the detailed router's last DRC count plus the nets that fail the antenna check after routing.
 
-In `signoff sim signoff/channel.toml flow --corner tt` on bfad514 the flow took 2.2 minutes on two cores:
+In `signoff sim signoff/channel.toml flow --corner tt` on 06f2ed6 the flow took 1.7 minutes on two cores:
 
 | figure | slow | fast | row |
 |---|---|---|---|
