@@ -13,7 +13,7 @@ vhold_low hold_low 0 {hold_low}
 vhold_high hold_high 0 {hold_high}
 
 * a trim search for each of the 30 seeded samples would cost about 15 CPU-minutes, so both end codes run instead
-.options method=gear gminsteps=10
+.options method=gear
 .control
 set num_threads=1
 set wr_singlescale
