@@ -9,7 +9,7 @@ cdet in 0 {cdet}
 * 50 fC of electrons at 1 us, then 50 fC of holes at 4 us as the injector's return edge gives
 iq in 0 pwl(0 0 1u 0 1.0005u 33.333u 1.0015u 33.333u 1.002u 0 4u 0 4.0005u -33.333u 4.0015u -33.333u 4.002u 0)
 
-.options method=gear gminsteps=10
+.options method=gear
 .control
 set num_threads=1
 save @m.xdut.xcsa.xm1.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcsa.xm1.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcsa.xmc.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcsa.xmc.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcsa.xm2.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcsa.xm2.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcsa.xm3.msky130_fd_pr__nfet_03v3_nvt[vds] @m.xdut.xcsa.xm3.msky130_fd_pr__nfet_03v3_nvt[vdsat] @m.xdut.xcsa.xm4.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcsa.xm4.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcsa.xm5.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcsa.xm5.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcsa.xsk.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcsa.xsk.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xshaper.xms5.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xshaper.xms5.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xshaper.xms6.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xshaper.xms6.msky130_fd_pr__pfet_01v8[vdsat]

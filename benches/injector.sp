@@ -31,7 +31,7 @@ rrst_n rst_n_source rst_n 1k
 vcap_density cap_density 0 {sw_cap_mim_ca*1e15}
 vcap_bias cap_bias 0 {sw_cap_mim_dw*1e6}
 
-.options method=gear gminsteps=10
+.options method=gear
 .control
 set num_threads=1
 setcs rundir = "$inputdir"

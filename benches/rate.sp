@@ -29,7 +29,7 @@ iq in 0 pwl(0 0
 + 320.0000u 0 320.0005u 13.3333u 320.0015u 13.3333u 320.0020u 0
 + 336.6667u 0 336.6672u 13.3333u 336.6682u 13.3333u 336.6687u 0)
 
-.options method=gear gminsteps=10
+.options method=gear
 .control
 set num_threads=1
 save v(out)

@@ -195,7 +195,6 @@ def run_noise(context):
         out = timeline.external(code)[0]
     lines = channel.bench(context, code, cdet, test_en=0, noise_input=True)
     body = "\n".join(lines + [
-        ".options gminsteps=10",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",

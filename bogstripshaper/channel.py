@@ -96,7 +96,7 @@ class Timeline:
         self.slots = SEARCH_SLOTS
         injections = [(event_start(index), event_start(index) + INJECT_WIDTH) for index in range(SEARCH_SLOTS)]
         lines = bench(context, trim, cdet, inject=injections, test_en=1)
-        lines += [".options method=gear gminsteps=10", f".save {' '.join(f'v({node})' for node in self.NODES)}"]
+        lines += [".options method=gear", f".save {' '.join(f'v({node})' for node in self.NODES)}"]
         self.session = Session(context, name, f"{name} at {context.corner}", "\n".join(lines))
         self.started = False
 
@@ -157,7 +157,7 @@ class Timeline:
         lines = bench(self.context, code, self.cdet, events=events, test_en=0)
         vectors = " ".join(f"v({node})" for node in ("out",) + tuple(probes))
         body = "\n".join(lines + [
-            ".options method=gear gminsteps=10",
+            ".options method=gear",
             ".control",
             "set num_threads=1",
             "set wr_singlescale",

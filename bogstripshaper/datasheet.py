@@ -52,7 +52,7 @@ def sweep(context):
     """Peaking time and gain at out for 10 fC at every code, one slot a code in one transient."""
     events = [(channel.event_start(code), SWEEP_CHARGE) for code in range(CODES)]
     lines = channel.bench(context, 0, events=events, test_en=0)
-    lines += [".options method=gear gminsteps=10", ".save v(out)"]
+    lines += [".options method=gear", ".save v(out)"]
     rows = []
     with Session(context, "sweep", f"code sweep at {context.corner}", "\n".join(lines)) as session:
         for code in range(CODES):
@@ -75,7 +75,7 @@ def pulses(context, code):
     events = [(channel.event_start(index), charge) for index, charge in enumerate(CHARGES)]
     stop = len(CHARGES) * channel.SLOT
     body = "\n".join(channel.bench(context, code, events=events, test_en=0) + [
-        ".options method=gear gminsteps=10",
+        ".options method=gear",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",

@@ -65,7 +65,6 @@ def ac_runs(context, loop, subckt, device, instance, test_en, cdet, code):
     probe = f"v.xdut.{instance}.vloop"
     body = "\n".join(lines + [
         ".param loop_v=1 loop_i=0",
-        ".options gminsteps=10",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
