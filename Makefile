@@ -53,7 +53,10 @@ extract: core
 picture: core
 	$(PYTHON) layout/picture.py build/layout/shaper.gds doc/shaper_layout.png
 
-model datasheet:
+model: all extract
+	$(PYTHON) -m bogstripshaper.model records --corner tt
+
+datasheet:
 	@echo "make $@: not built yet, see signoff/pending" >&2; exit 1
 
 clean:
