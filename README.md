@@ -254,7 +254,9 @@ shortest benches at every crossing of the specification's ranges and prints one 
 bogstripshaper.corners takes the shaper's schematic), `make core` draws the shaper into
 build/layout/shaper.gds, `make extract` extracts it with `signoff extract`, `make picture` draws
 doc/shaper_layout.png, `make sizing` prints every block's device sizes with their reasons from the gm/ID
-tables, and `make gmid` sweeps the tables into build/gmid/.
+tables, and `make gmid` sweeps the tables into build/gmid/. `make model` extracts the shaper, builds the
+error-and-noise model at tt and writes its ENC, INL and trim records into build/model/ as CSV
+(doc/model.rst describes the model, its bench and its records).
 
 The project needs `signoff`, the sign-off command of this design flow, on the PATH. It judges every row of
 signoff/channel.toml over the corners and mismatch samples, and the drawn shaper's DRC, LVS, extraction and
