@@ -117,6 +117,66 @@ tt, slow_cold and fast_hot.
    * - fit_*_pct
      - largest weighted fit error of each section and of the chain
 
+Results
+-------
+
+The figures below come from ``signoff sim signoff/channel.toml model --corner C`` on the extracted
+shaper at each corner, with the model of commit 38023c6 (one run a corner, no mismatch sample).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - trim code
+     - 9
+     - 11
+     - 6
+   * - model's peak at 10 fC, mV
+     - 158.38
+     - 156.54
+     - 150.61
+   * - transistors' peak at 10 fC, mV
+     - 157.74
+     - 155.18
+     - 149.12
+   * - peak_error_pct (limit -3 to 3)
+     - 0.41
+     - 0.87
+     - 1.00
+   * - model's and transistors' peaking time, ns
+     - 172.5 and 171.6
+     - 177.4 and 176.0
+     - 172.6 and 171.4
+   * - model's ENC at 50 pF, e rms
+     - 938
+     - 819
+     - 1079
+   * - largest weighted fit error of the chain, %
+     - 0.54
+     - 0.44
+     - 0.70
+   * - peaking-time spread of the seeded runs, %
+     - 3.2
+     - 2.7
+     - 3.7
+   * - code-to-code current spread, %
+     - 1.8
+     - 2.0
+     - 1.6
+   * - trimmed peaking time over 64 channels, standard deviation and range, ns
+     - 1.72 and 6.0
+     - 1.53 and 5.3
+     - 1.65 and 7.1
+
+The model reads 0.4 to 1.0 % high at every corner. At tt a numerical inverse transform of the measured
+ac response gives 159.64 mV, as the model does, so the rest is the difference between the small-signal
+response and the 10 fC transient. One model bench took 3.5 to 4.3 minutes of CPU (tt, fast_hot and slow_cold) with the machine shared,
+close to the gain bench, of which the trim search and the transient are about two thirds.
+
 Records
 -------
 
@@ -137,5 +197,12 @@ writes into build/model/:
      - peaking time at out against code at 1.62, 1.8 and 1.98 V and at -20, 27 and 70 C
 
 The INL record is the model's gain times the charge, corrected by a quadratic in the charge fitted to
-the relative deviation of a channel transient at 2, 5, 20, 30 and 40 fC at the trimmed code. Each trim
-table point takes the tt models at that supply and temperature, from code 8 and its neighbour.
+the relative deviation of a channel transient at 2, 5, 20, 30 and 40 fC at the trimmed code. The ENC
+record holds the code trimmed at 50 pF and the CSA's fitted rise at 50 pF, and moves only the charge
+gain and the series noise with the detector capacitance, so it reads below the noise bench at 100 pF,
+which trims again with 100 pF at the input. Each trim table point takes the tt models at that supply
+and temperature, from code 8 and its neighbour.
+
+In the run of make model on commit 38023c6 (15 minutes on one core) the trim code was 9, the model's ENC
+was 614 e at 10 pF, 938 e at 50 pF, 1452 e at 100 pF and 2002 e at 150 pF, and the INL over 2 to 40 fC
+was 0.29 % of the 40 fC peak (0.12 % at the transient's own five charges).
