@@ -183,3 +183,21 @@ def test_a_falling_pulse_fails():
     inverted = model.replace(crrc(4), pz_ratio=-RATIO)
     with pytest.raises(MeasureError):
         inverted.peak(CHARGE)
+
+
+def test_nodeset_of_a_solution(tmp_path):
+    lines = "".join(f"xdut.n{index} = {index / 10:.3e}\n" for index in range(12))
+    found = model.nodeset(write(tmp_path / "solution.txt", lines + "vsupply#branch = -1.0e-03\n"))
+    assert found.startswith(".nodeset ")
+    assert "v(xdut.n11)=1.1" in found
+    assert "branch" not in found
+
+
+def test_nodeset_missing_short_or_garbled_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        model.nodeset(tmp_path / "none.txt")
+    with pytest.raises(MeasureError):
+        model.nodeset(write(tmp_path / "short.txt", "xdut.n1 = 0.5\n"))
+    lines = "".join(f"xdut.n{index} = 0.5\n" for index in range(12))
+    with pytest.raises(MeasureError):
+        model.nodeset(write(tmp_path / "bad.txt", lines + "xdut.m = nan\n"))
