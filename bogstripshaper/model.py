@@ -6,6 +6,7 @@ import copy
 import math
 import re
 import sys
+from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, replace
 from pathlib import Path
 
@@ -64,6 +65,7 @@ ENC_CDET_PF = tuple(range(10, 151, 10))
 INL_CHARGES = (2.0, 5.0, 20.0, 30.0, 40.0)
 TABLE_SUPPLIES = (1.62, 1.8, 1.98)
 TABLE_TEMPERATURES = (-20.0, 27.0, 70.0)
+RECORD_WORKERS = 2
 
 
 # transfer functions
@@ -743,25 +745,33 @@ def with_input_capacitance(model, run, large):
     return replace(model, c_in=c_in, parallel=terms[0], white=terms[1], flicker=terms[2])
 
 
-def trim_table(corner, folder):
-    rows = []
-    for vdd in TABLE_SUPPLIES:
-        for temp in TABLE_TEMPERATURES:
-            context = drawn_context(corner, ROOT / "build" / "model" / "runs" / f"{corner}_{vdd:g}v_{temp:g}c")
-            context.vdd = vdd
-            text = Path(context.header).read_text()
-            text = re.sub(r"^\.temp\s+\S+", f".temp {temp:g}", text, flags=re.MULTILINE)
-            text = re.sub(r"^\.param vdd=\S+", f".param vdd={vdd:g}", text, flags=re.MULTILINE)
-            Path(context.header).write_text(text)
-            code = CODES // 2
-            start = operating_point(context, code)
-            run = small_signal(context, code, start, "model_ac", noise=False, neighbour=code + 1)
-            model, _ = fit_model(run)
-            next_model, _ = fit_model(run["next"])
-            currents = bias_currents(context, start["bias"])
-            exponent, output_exponent = trim_exponent(model, next_model, currents[code], currents[code + 1])
-            curve = trim_curve(model, currents, code, exponent, output_exponent)
-            rows += [(f"{vdd:g}", f"{temp:g}", c, f"{value * 1e9:.2f}") for c, value in enumerate(curve)]
+def trim_point(corner, vdd, temp):
+    """Peaking time at out against code at one supply and temperature, with the corner's models."""
+    context = drawn_context(corner, ROOT / "build" / "model" / "runs" / f"{corner}_{vdd:g}v_{temp:g}c")
+    context.vdd = vdd
+    text = Path(context.header).read_text()
+    text = re.sub(r"^\.temp\s+\S+", f".temp {temp:g}", text, flags=re.MULTILINE)
+    text = re.sub(r"^\.param vdd=\S+", f".param vdd={vdd:g}", text, flags=re.MULTILINE)
+    Path(context.header).write_text(text)
+    code = CODES // 2
+    start = operating_point(context, code)
+    run = small_signal(context, code, start, "model_ac", noise=False, neighbour=code + 1)
+    model, _ = fit_model(run)
+    next_model, _ = fit_model(run["next"])
+    currents = bias_currents(context, start["bias"])
+    exponent, output_exponent = trim_exponent(model, next_model, currents[code], currents[code + 1])
+    curve = trim_curve(model, currents, code, exponent, output_exponent)
+    return [(f"{vdd:g}", f"{temp:g}", c, f"{value * 1e9:.2f}") for c, value in enumerate(curve)]
+
+
+def write_records(corner, folder, workers=RECORD_WORKERS):
+    """The records of one corner, the trim table's points beside the rest."""
+    points = [(vdd, temp) for vdd in TABLE_SUPPLIES for temp in TABLE_TEMPERATURES]
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        main_job = pool.submit(records, corner, folder)
+        jobs = [pool.submit(trim_point, corner, vdd, temp) for vdd, temp in points]
+        rows = [row for job in jobs for row in job.result()]
+        main_job.result()
     write_csv(folder / f"trim_{corner}.csv", ("vdd_v", "temp_c", "code", "peaking_ns"), rows)
 
 
@@ -775,9 +785,7 @@ def main(argv=None):
         if args.action == "bench":
             run_bench(Context(args.corner))
         else:
-            folder = Path(args.folder)
-            records(args.corner, folder)
-            trim_table(args.corner, folder)
+            write_records(args.corner, Path(args.folder))
     except (MeasureError, SimulationError) as error:
         print(f"# model failed: {error}", file=sys.stderr)
         return 1
