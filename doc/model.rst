@@ -203,7 +203,7 @@ gain and the series noise with the detector capacitance, so it reads below the n
 which trims again with 100 pF at the input. Each trim table point takes the tt models at that supply
 and temperature, from code 8 and its neighbour.
 
-In the run of make model on the commit that runs the trim table's points beside the rest on two
-processes (9.6 minutes on two cores, 18 minutes of CPU) the trim code was 9, the model's ENC
+In the run of make model on commit 586685e (9.6 minutes on two cores, 18 minutes of CPU) the trim
+code was 9, the model's ENC
 was 614 e at 10 pF, 938 e at 50 pF, 1452 e at 100 pF and 2002 e at 150 pF, and the INL over 2 to 40 fC
 was 0.29 % of the 40 fC peak (0.12 % at the transient's own five charges).
