@@ -59,8 +59,8 @@ extract: core
 picture: core
 	$(PYTHON) layout/picture.py build/layout/shaper.gds doc/shaper_layout.png
 
-model:
-	@echo "make $@: not built yet, see signoff/pending" >&2; exit 1
+model: all extract
+	$(PYTHON) -m bogstripshaper.model records --corner tt
 
 datasheet: all model
 	$(PYTHON) -m bogstripshaper.datasheet write
