@@ -279,13 +279,16 @@ def trim_table(figures):
     return grid(("trim bench",) + CORNERS, table)
 
 
-def model_trim_table(rows):
-    supplies = sorted({row["vdd"] for row in rows})
-    temps = sorted({row["temp"] for row in rows})
+def model_trim_table(records):
+    if set(records) != {"tt"}:
+        raise MeasureError(f"make model wrote trim records of {', '.join(sorted(records))}, where tt was expected")
+    rows = records["tt"]
+    supplies = sorted({row["vdd_v"] for row in rows})
+    temps = sorted({row["temp_c"] for row in rows})
     table = []
     for vdd in supplies:
         for temp in temps:
-            found = [row for row in rows if row["vdd"] == vdd and row["temp"] == temp]
+            found = [row for row in rows if row["vdd_v"] == vdd and row["temp_c"] == temp]
             if not found:
                 continue
             best = min(found, key=lambda row: abs(row["peaking_ns"] - 170.0))
@@ -366,7 +369,8 @@ def plots(curves, model):
 
     fig, axis = plt.subplots(figsize=(6, 3.6))
     for corner, rows in model["inl"].items():
-        axis.plot([row["charge_fc"] for row in rows], [row["residual_pct"] for row in rows], ".-", label=corner)
+        axis.plot([row["charge_fc"] for row in rows], [row["deviation_pct_of_40fc"] for row in rows], ".-",
+                  label=corner)
     axis.set_xlabel("charge, fC")
     axis.set_ylabel("residual, % of the 40 fC peak")
     axis.legend()
@@ -409,10 +413,11 @@ def read_model():
     for path in sorted(MODEL.glob("enc_*.csv")):
         model["enc"][path.stem[4:]] = read_csv(path, ("cdet_pf", "enc_e"))
     for path in sorted(MODEL.glob("inl_*.csv")):
-        model["inl"][path.stem[4:]] = read_csv(path, ("charge_fc", "residual_pct"))
-    model["trim"] = read_csv(MODEL / "trim_table.csv", ("vdd", "temp", "code", "peaking_ns"))
-    if not model["enc"] or not model["inl"]:
-        raise MeasureError(f"{MODEL} holds no ENC or INL record; make model writes them")
+        model["inl"][path.stem[4:]] = read_csv(path, ("charge_fc", "deviation_pct_of_40fc"))
+    model["trim"] = {path.stem[5:]: read_csv(path, ("vdd_v", "temp_c", "code", "peaking_ns"))
+                     for path in sorted(MODEL.glob("trim_*.csv"))}
+    if not model["enc"] or not model["inl"] or not model["trim"]:
+        raise MeasureError(f"{MODEL} lacks an ENC, INL or trim record; make model writes them")
     return model
 
 

@@ -372,7 +372,7 @@ def operating_point(context, code, cdet="50p", name="model_op"):
     Every later small-signal deck starts from this nodeset, because source stepping from nothing costs
     about 30 s of CPU on the extracted shaper for each analysis."""
     pins = " ".join(f"v(xdut.{pin})" for pin in BIAS_PINS)
-    control = [".options gminsteps=10", ".control", "set num_threads=1", "op", f"print v(out) {pins}",
+    control = [".control", "set num_threads=1", "op", f"print v(out) {pins}",
                "print all > solution.txt", ".endc"]
     folder, log = context.run(name, f"operating point at {context.corner}",
                               "\n".join(channel_lines(context, code, cdet) + control), outputs=("solution.txt",))
@@ -391,7 +391,7 @@ def small_signal(context, code, start, name, cdet="50p", noise=True, neighbour=N
     names = tuple(NODES)
     vectors = " ".join(f"v({NODES[node]})" for node in names)
     sweep = f"ac dec {AC_POINTS} {AC_START:g} {AC_STOP:g}"
-    control = [".options gminsteps=10", start["nodeset"], ".control", "set num_threads=1", "set wr_singlescale",
+    control = [start["nodeset"], ".control", "set num_threads=1", "set wr_singlescale",
                "set wr_vecnames"]
     outputs = ["ac.txt"]
     # the noise runs first, so that its spectrum is the plot noise1
@@ -503,7 +503,7 @@ def bias_currents(context, levels, header=None, name="bias"):
     lines += [f"vpin_{pin} {pin} 0 {levels[pin]:.6g}" for pin in BIAS_PINS if pin != "vcm"]
     lines.append("cvcm vcm 0 1p")
     lines.append(f"xbias vdd 0 iref trim0 trim1 trim2 trim3 {' '.join(BIAS_PINS)} bias")
-    control = [".options gminsteps=10", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+    control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
                f"dc vcode 0 {CODES - 1} 1", "wrdata current.txt i(vpin_shp_ibq)", ".endc"]
     deck_context = copy.copy(context)
     if header is not None:
