@@ -60,7 +60,8 @@ picture: core
 	$(PYTHON) layout/picture.py build/layout/shaper.gds doc/shaper_layout.png
 
 model: all extract
-	$(PYTHON) -m bogstripshaper.model records --corner tt
+	rm -f build/model/revision
+	revision=$$(git describe --always --dirty) && $(PYTHON) -m bogstripshaper.model records --corner tt && echo $$revision > build/model/revision
 
 datasheet: all model
 	$(PYTHON) -m bogstripshaper.datasheet write

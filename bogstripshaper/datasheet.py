@@ -414,6 +414,10 @@ def read_model():
         model["enc"][path.stem[4:]] = read_csv(path, ("cdet_pf", "enc_e"))
     for path in sorted(MODEL.glob("inl_*.csv")):
         model["inl"][path.stem[4:]] = read_csv(path, ("charge_fc", "deviation_pct_of_40fc"))
+    stamp = MODEL / "revision"
+    if not stamp.exists():
+        raise MeasureError(f"{stamp} is missing, so the model's run cannot be named; run make model")
+    model["run"] = f"make model on {stamp.read_text().strip()}"
     model["trim"] = {path.stem[5:]: read_csv(path, ("vdd_v", "temp_c", "code", "peaking_ns"))
                      for path in sorted(MODEL.glob("trim_*.csv"))}
     if not model["enc"] or not model["inl"] or not model["trim"]:
@@ -423,20 +427,27 @@ def read_model():
 
 def write(reuse):
     folder = RUNS / "curves"
+    stamp = RUNS / "curves.revision"
     if not reuse:
+        stamp.unlink(missing_ok=True)
+        started = revision()
         run_signoff(folder)
+        stamp.write_text(started + "\n")
+    if not stamp.exists():
+        raise MeasureError(f"{stamp} is missing, so the curves' run cannot be named; run make datasheet")
     curves = read_curves(folder)
     model = read_model()
     run, rows = read_record("channel_rows.csv")
     figure_run, figures = read_record("channel_figures.csv")
     if figure_run != run:
         raise MeasureError("the two records name different runs")
-    own = f"make datasheet on {revision()}"
+    own = f"make datasheet on {stamp.read_text().strip()}"
     written = plots(curves, model)
     sections = {
         "@generated@": f".. {GENERATED} from datasheet.in.rst; edit that file, not this one",
         "@run@": run,
         "@own@": own,
+        "@model_run@": model["run"],
         "@rows@": rows_table(rows),
         "@enc@": enc_table(figures),
         "@trim@": trim_table(figures),

@@ -98,7 +98,7 @@ for 10 fC of external charge at the chosen code. Figures of the @run@.
 
 The shift of a bare input is the change of peaking time at out when the 50 pF strip is replaced by 2 pF at
 the same code, mostly through the CSA's rise. The code that the model chooses over the supply and
-temperature range at the typical process (make model, tt process, typical passives):
+temperature range at the typical process and passives (@model_run@):
 
 @model_trim@
 
@@ -116,7 +116,7 @@ Pulses
 
 .. figure:: datasheet_inl.png
 
-   Peak residuals from the best straight line at 1 fC steps over 2 to 40 fC, from the model (make model).
+   Peak residuals from the best straight line at 1 fC steps over 2 to 40 fC at tt (@model_run@).
 
 Noise
 -----
@@ -128,8 +128,8 @@ added in quadrature, against the budget at fast_hot (e rms, @run@).
 
 .. figure:: datasheet_enc.png
 
-   ENC against detector capacitance from the model (make model), with the limit at 50 pF and the stretch
-   row at 100 pF.
+   ENC against detector capacitance at tt from the model (@model_run@), with the limit at 50 pF and the
+   stretch row at 100 pF.
 
 Crossed corners
 ---------------

@@ -103,6 +103,10 @@ through that block's own transistor inverters.
 
 ## Results
 
+The datasheet (doc/datasheet.rst, written by `make datasheet`) gives every row of the specification at every
+corner with its source and the run that made it, with the trim tables, the noise contributors against the
+budget, the crossed corners and the main curves. The tables below are the same runs in short.
+
 Every figure below is from the CI run of commit b052060 (.ci/run on a clean clone with an empty HOME,
 34 minutes), with the shaper simulated from its extraction and the other blocks from their schematics with
 junction areas and estimated wire loads. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -20 C,
@@ -225,15 +229,33 @@ the netlist of db138b9 (the trim's final code, before the driver's wake-up and t
 | sf_1v62_m20c | sim | 5 | | | 11.40 | 3.05 |
 | ss_1v62_m20c_rclow | sim | 2 | | | 12.82 | 2.25 |
 
+Once every bench kept ngspice's default gmin stepping (doc/failures.rst, operating point of the baseline
+deck), the points that had failed or not been re-run were run again with the same command on the netlist of
+d460233, with the shaper's schematic except for the baseline, which ran on the extracted shaper.
+
+| point | bench | code | peaking time, ns | gain, mV/fC | ENC at 50 pF, e | worst event error, % | headroom, mV |
+|---|---|---|---|---|---|---|---|
+| fs_1v62_m20c | trim, noise, sim, headroom | 6 | 171.0 | 15.07 | 870 | 3.07 | 96 |
+| fs_1v98_m20c | trim, noise, sim, headroom | 4 | 175.8 | 15.33 | 837 | 3.28 | 134 |
+| sf_1v62_m20c | sim, headroom | 5 | | 11.40 | | 3.05 | 64 |
+| ss_1v62_m20c_rclow | sim, headroom | 2 | | 12.82 | | 2.25 | 83 |
+| fs_1v62_70c | sim, headroom | 9 | | 14.74 | | 1.77 | 32 |
+| ff_1v62_70c | sim, headroom | 9 | | 14.54 | | 2.01 | 46 |
+
+The baseline at fs, 1.98 V, 70 C read 346.0 to 351.9 mV over its 10 seeds, with a hold margin of 382 mV or
+more, and every seed found its operating point.
+
 The two extreme points keep one code to spare at each end (codes 2 and 14 on the extracted shaper). The
 24% event error at sf, 1.62 V, -20 C came from the output stage's divider switch, which barely conducted
 there and raised the stage's gain for small pulses; with a low-threshold switch the event error is 3.05%,
 but the gain at that point and at ss, 1.62 V, -20 C with res and cap low falls below 14 mV/fC, because the
 vx buffer's input pair leaves saturation behind its slow pfet mirror and vx follows out during the pulse.
-The misses that remain are the gain at those two points and at the two points with res and cap low
-(13.12 and 13.93 mV/fC on b7c57e5, where biquad 1's peak follows the untrimmed tau_0), the CSA headroom at
-fs and ff, 1.62 V, 70 C (32 and 46 mV), the ENC above 1000 e at every hot point, and the operating point at
-fs, -20 C. Each is a row of signoff/pending.
+The channel at fs, -20 C, which gave no pulse in make corners, works at both supplies: its operating point
+had been lost to the solver's gmin stepping, not to the circuit. The misses that remain are the gain at sf,
+1.62 V, -20 C and at ss, 1.62 V, -20 C with res and cap low, the gain at the two points with res and cap low
+of b7c57e5 (13.12 and 13.93 mV/fC, where biquad 1's peak follows the untrimmed tau_0), the CSA headroom at
+fs and ff, 1.62 V, 70 C (32 and 46 mV, at the load cascode XM4), and the ENC above 1000 e at every
+hot point. Each is a row of signoff/pending.
 
 ### Shaper core
 
@@ -330,7 +352,7 @@ shortest benches at every crossing of the specification's ranges and prints one 
 bogstripshaper.corners takes the shaper's schematic), `make core` draws the shaper into
 build/layout/shaper.gds, `make extract` extracts it with `signoff extract`, `make picture` draws
 doc/shaper_layout.png, `make sizing` prints every block's device sizes with their reasons from the gm/ID
-tables, and `make gmid` sweeps the tables into build/gmid/. `make model` extracts the shaper, builds the
+tables, and `make gmid` sweeps the tables into build/gmid/. `make datasheet` runs make model and its own code sweep and pulses at the three corners on the extracted shaper, and writes doc/datasheet.rst and its plots from them and from the record of a CI run in doc/records/ (`python3 -m bogstripshaper.datasheet record build/signoff/channel --run NAME` writes that record). `make model` extracts the shaper, builds the
 error-and-noise model at tt and writes its ENC, INL and trim records into build/model/ as CSV
 (doc/model.rst describes the model, its bench and its records).
 
