@@ -6,12 +6,12 @@ from bogstripshaper.measure import MeasureError
 
 def test_logged_figures_keep_repeats_in_order():
     text = "# code 0\nbaseline_mv = 347.36\nnote: x = y z\nbaseline_mv = 351.5\n"
-    assert datasheet.logged_figures(text) == [("baseline_mv", 347.36), ("baseline_mv", 351.5)]
+    assert datasheet.printed_figures(text) == [("baseline_mv", 347.36), ("baseline_mv", 351.5)]
 
 
 def test_logged_figure_without_number_fails():
     with pytest.raises(MeasureError):
-        datasheet.logged_figures("enc_e = nan_value\n")
+        datasheet.printed_figures("enc_e = nan_value\n")
 
 
 def test_record_needs_its_run(tmp_path, monkeypatch):
