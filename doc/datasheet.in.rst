@@ -116,7 +116,8 @@ Pulses
 
 .. figure:: datasheet_inl.png
 
-   Peak residuals from the best straight line at 1 fC steps over 2 to 40 fC at tt (@model_run@).
+   Peak residuals from the best straight line at 1 fC steps over 2 to 40 fC at tt, interpolated by the
+   model from the extracted channel's peaks at 2, 5, 20, 30 and 40 fC (@model_run@).
 
 Noise
 -----
