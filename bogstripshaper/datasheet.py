@@ -269,6 +269,23 @@ def trim_table(figures):
     return grid(("trim bench",) + CORNERS, table)
 
 
+def replay_table(figures):
+    names = (("code", "code chosen", "{:.0f}"), ("model_peak_mv", "model's peak at 10 fC, mV", "{:.2f}"),
+             ("transistor_peak_mv", "transistors' peak at 10 fC, mV", "{:.2f}"),
+             ("peak_error_pct", "model minus transistors, %", "{:.2f}"),
+             ("tau_spread_pct", "time-constant spread of the seeded runs, %", "{:.2f}"),
+             ("current_step_spread_pct", "code-to-code spread of the trim current, %", "{:.2f}"),
+             ("replay_spread_ns", "peaking time after the trim, 64 channels, sigma, ns", "{:.2f}"),
+             ("replay_range_ns", "peaking time after the trim, 64 channels, range, ns", "{:.1f}"))
+    table = []
+    for name, label, form in names:
+        values = figures_by(figures, "model", name)
+        if not values:
+            raise MeasureError(f"the record holds no model.{name}")
+        table.append([label] + [form.format(values[corner]) if corner in values else "" for corner in CORNERS])
+    return grid(("model bench",) + CORNERS, table)
+
+
 def model_trim_table(records):
     if set(records) != {"tt"}:
         raise MeasureError(f"make model wrote trim records of {', '.join(sorted(records))}, where tt was expected")
@@ -424,6 +441,7 @@ def write(reuse):
         "@rows@": rows_table(rows),
         "@enc@": enc_table(figures),
         "@trim@": trim_table(figures),
+        "@replay@": replay_table(figures),
         "@model_trim@": model_trim_table(model["trim"]),
         "@crossings@": crossings(),
     }

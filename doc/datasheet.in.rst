@@ -102,6 +102,13 @@ temperature range at the typical process and passives (@model_run@):
 
 @model_trim@
 
+The model bench builds the model from small-signal runs at its corner, predicts the peak at 10 fC and
+compares it with the channel's transient at the same code. It then replays the trim search on 64 channels
+whose time constants and trim currents are drawn with the spreads of its own seeded runs, and gives the
+residual spread of the peaking time at out (@run@).
+
+@replay@
+
 .. figure:: datasheet_trim.png
 
    Peaking time at out for 10 fC against the trim code at each locked corner (@own@, extracted shaper).

@@ -54,3 +54,15 @@ def test_crossings_from_a_readme(tmp_path, monkeypatch):
     readme.write_text("# x\n\n### Crossed corners\n\nno table\n\n### Next\n")
     with pytest.raises(MeasureError):
         datasheet.crossings()
+
+
+def test_replay_table_needs_the_model_bench():
+    figures = [{"bench": "model", "point": corner, "figure": name, "value": "1.5"}
+               for corner in ("tt", "slow_cold", "fast_hot")
+               for name in ("code", "model_peak_mv", "transistor_peak_mv", "peak_error_pct", "tau_spread_pct",
+                            "current_step_spread_pct", "replay_spread_ns", "replay_range_ns")]
+    text = datasheet.replay_table(figures)
+    assert "| model minus transistors, %" in text
+    assert text.count("1.50") == 18
+    with pytest.raises(MeasureError):
+        datasheet.replay_table([row for row in figures if row["figure"] != "replay_spread_ns"])
