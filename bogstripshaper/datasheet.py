@@ -20,6 +20,7 @@ from .trimmed import printed_figures
 
 CONFIG = Path("doc/datasheet.toml")
 LIMITS = ROOT / "signoff" / "channel.limits.toml"
+OWN = ROOT / "signoff" / "channel.toml"
 PENDING = ROOT / "signoff" / "pending"
 RECORDS = ROOT / "doc" / "records"
 TEMPLATE = ROOT / "doc" / "datasheet.in.rst"
@@ -220,7 +221,7 @@ def span(values):
 
 
 def rows_table(rows):
-    limits = tomllib.loads(LIMITS.read_text())["spec"]
+    limits = tomllib.loads(LIMITS.read_text())["spec"] + tomllib.loads(OWN.read_text()).get("spec", [])
     pending = {line.split()[0].split(":")[-1] for line in PENDING.read_text().splitlines() if line.strip()}
     by_row = {}
     for row in rows:

@@ -77,12 +77,12 @@ Operating conditions
 Characteristics
 ---------------
 
-Every row of the specification at the three locked corners: tt (1.8 V, 27 C), slow_cold (ss, 1.62 V,
--20 C, res and cap high) and fast_hot (ff, 1.98 V, 70 C, res and cap low). The figures are those of the
-@run@, with the shaper simulated from its extraction and the other blocks from their schematics with
-junction areas and estimated wire loads. Where mismatch seeds were run, the cell gives their span. A row
-marked open is listed in signoff/pending with its reason, and a row not measured in that run had not
-been built then.
+Every row of the specification, then the project's own rows (hold margin, headroom and pulse tail), at the
+three locked corners: tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -20 C, res and cap high) and fast_hot (ff,
+1.98 V, 70 C, res and cap low). The figures are those of the @run@, with the shaper simulated from its
+extraction and the other blocks from their schematics with junction areas and estimated wire loads. Where
+mismatch seeds were run, the cell gives their span. A row marked open is listed in signoff/pending with
+its reason, and a row not measured in that run had not been built then.
 
 @rows@
 

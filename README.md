@@ -107,8 +107,8 @@ The datasheet (doc/datasheet.rst, written by `make datasheet`) gives every row o
 corner with its source and the run that made it, with the trim tables, the noise contributors against the
 budget, the crossed corners and the main curves. The tables below are the same runs in short.
 
-Every figure below is from the CI run of commit b052060 (.ci/run on a clean clone with an empty HOME,
-34 minutes), with the shaper simulated from its extraction and the other blocks from their schematics with
+Every figure below is from the CI run of commit f076aad (.ci/run on a clean clone with an empty HOME,
+78 minutes), with the shaper simulated from its extraction and the other blocks from their schematics with
 junction areas and estimated wire loads. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -20 C,
 res and cap high) and fast_hot (ff, 1.98 V, 70 C, res and cap low). Rows marked open are on
 signoff/pending.
@@ -124,33 +124,36 @@ signoff/pending.
 | INL over 2 to 40 fC, % of the 40 fC peak | at most 2 | 0.11 | 0.07 | 0.23 |
 | largest OTA differential input at 40 fC, mV | | 86.2 | 86.8 | 80.9 |
 | ENC at 50 pF, e rms | at most 1000 | 948 | 836 | 1092 (open) |
-| baseline, 10 mismatch seeds, mV | 338 to 362 | 345.3 to 351.5 | 345.3 to 351.0 | 346.1 to 352.0, one seed open |
-| held voltage's distance to its span's ends, mV | at least 100 (own) | 318 or more | 166 or more | 431 or more, one seed open |
+| baseline, 10 mismatch seeds, mV | 338 to 362 | 345.6 to 351.5 | 345.2 to 351.0 | 346.1 to 352.0 |
+| held voltage's distance to its span's ends, mV | at least 100 (own) | 318 or more | 166 or more | 431 or more |
 | gain through the injector at code 6, % | -3 to 3 | -1.88 | -1.88 | -1.92 |
 | supply power, mW | at most 7 | 6.57 | | |
+| model's peak at 10 fC against the transistors', % | -3 to 3 | 0.41 | 0.87 | 1.00 |
+| trim replayed on 64 channels by the model, sigma of the peaking time, ns | | 1.72 | 1.53 | 1.65 |
 | whole channel with the sequencer, worst event error, % | at most 5 | 2.19 | 3.06 | 2.06 |
 | worst phase margin, 2 pF / 50 pF input, deg | at least 45 | 55.1 / 59.6 | 56.3 / 66.2 | 54.8 / 48.2 |
 | start-up to within 12 mV of a 338 to 362 mV baseline, us | at most 1000 | 122.4 | 119.3 | 250.0 |
-| smallest V_DS - V_DSsat of the CSA and stage 1 at 50 fC, mV | at least 50 (own) | 122.8 | 66.9 | 135.9 |
+| smallest V_DS - V_DSsat of the CSA and stage 1 at 50 fC, mV | at least 50 (own) | 123.2 | 66.9 | 135.9 |
 | pulse at twice the peaking time, % of peak | at most 22.5 (own) | 12.1 | 17.1 | 5.9 |
-| baseline shift under 20 fC at 60 kHz, mV | at most 5 (stretch) | 0.0001 | 0.0006 | 0.0025 |
-| ENC at 100 pF, e rms | at most 1800 (stretch) | 1585 | 1385 | 1831 |
+| baseline shift under 20 fC at 60 kHz, mV | at most 5 (stretch) | 0.0007 | 0.0003 | 0.0025 |
+| ENC at 100 pF, e rms | at most 1800 (stretch) | 1586 | 1385 | 1831 |
 | test_out minus out peaking time, ns | | 2.9 | 3.5 | 4.0 |
 | shift of a bare (2 pF) input, ns | | 17.6 | 16.6 | 18.8 |
+| sequencer testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | |
+| sequencer flow: setup and hold slack (ns), route violations | at least 0, at least 0, 0 | 76.19, 0.088, 0 | | |
 
 The gain moves by -1.6% from tt to slow_cold and -5.5% to fast_hot after the trim, inside the window of
 plus or minus 9.7% around 15.5 mV/fC. The trim chooses codes 6 to 11 of 0 to 15 at the locked corners and
 codes 2 to 14 over the crossings. The tester trims test_out to 175.9 ns, 170 ns plus a constant test-path
 difference of 5.9 ns. In this run the difference is 2.9 to 4.0 ns over the corners and 1.2 to 5.4 ns over
 the eight seeds at tt, so out lands 1.4 to 6 ns above 170 ns. The corners' spread (1.1 ns) is now near the
-1 ns that the plan allows, and a target near 3.4 ns would centre out. The baseline bench refused one run of
-30, fast_hot seed 2, whose operating point the solver did not find (source stepping failed at code 0), and
-the injector's test pulses read about 2% low at every corner, most of it the driver's supply current
+1 ns that the plan allows, and a target near 3.4 ns would centre out. Every one of the 30 baseline runs
+found its operating point, and the injector's test pulses read about 2% low at every corner, most of it the driver's supply current
 through the bench's 0.2 Ohm supply resistance.
 
 ### ENC against the budget
 
-Contributors of the 50 pF noise run, grouped by block and added in quadrature (e rms), against the
+Contributors of the 50 pF noise run in the CI run of f076aad (the same as in that of b052060), grouped by block and added in quadrature (e rms), against the
 budget at fast_hot.
 
 | group | tt | slow_cold | fast_hot | budget, fast_hot |
@@ -259,7 +262,7 @@ hot point. Each is a row of signoff/pending.
 
 ### Shaper core
 
-The drawn shaper is 114.7 um by 443.4 um with about 55 pF of MIM over its devices. In the CI run of b052060 it has
+The drawn shaper is 114.7 um by 443.4 um with about 55 pF of MIM over its devices. In the CI run of f076aad it has
 zero DRC errors in Magic's full rules and the kit's KLayout deck, netgen matches it to circuit/shaper.spice,
 its own row (peaking time at bq2 for a 10 fC step through 1 kOhm, mid-trim bias) holds at the three
 corners, and the planted layout fault (a well tap of biquad 1's centroid pair on the wrong source) is caught
@@ -309,12 +312,13 @@ unknown output.
 bench of signoff/channel.toml holds both to zero at tt alone, since no analog corner bears on them. The
 script exits non-zero on a compile or simulation error, a time-out, or a figure that is missing or
 unreadable, while a mismatch is left to the row. `signoff sim signoff/channel.toml logic --corner tt`
-gave failures = 0 over 25695 compared cycles and unknown_outputs = 0 over 579 checks.
+gave failures = 0 over 25695 compared cycles and unknown_outputs = 0 over 579 checks, and the CI run of
+f076aad gave failures = 0 and unknown_outputs = 0.
 
 The planted logic fault (tests/faults/sequencer_clamp.patch) makes the period clamp compare against 1
 instead of 2. On a patched copy the bench gave failures = 11402, from the cases period_1_as_2,
-back_to_back and seeded. signoff's faults check was not run on it here, because it first runs every row
-of the configuration on a clean copy.
+back_to_back and seeded. In the CI run of f076aad signoff's faults check caught it on the logic row with
+the same count.
 
 ### Sequencer flow
 
@@ -328,7 +332,8 @@ repair sees it, and again in flow/corners.tcl, which reports the worst setup and
 after the final extraction. The bench prints the worst of the two corners, and the route violations are
 the detailed router's last DRC count plus the nets that fail the antenna check after routing.
 
-In `signoff sim signoff/channel.toml flow --corner tt` on 06f2ed6 the flow took 1.7 minutes on two cores:
+In `signoff sim signoff/channel.toml flow --corner tt` on 06f2ed6 the flow took 1.7 minutes on two cores,
+and the CI run of f076aad gave the same figures:
 
 | figure | slow | fast | row |
 |---|---|---|---|
@@ -339,6 +344,18 @@ In `signoff sim signoff/channel.toml flow --corner tt` on 06f2ed6 the flow took 
 The block has 271 logic cells, 40 of them registers, on a die of 91.7 um by 91.7 um at 45% core
 utilisation after repair. Repair after the clock tree inserted one hold buffer, and the worst hold path is
 the removal check of rst_n at the slow corner.
+
+### Planted faults
+
+Each fault is a patch under tests/faults/ that signoff applies to a copy of the project, and each was caught
+in the CI run of f076aad.
+
+| fault | slip | caught by | figure under the fault |
+|---|---|---|---|
+| sink_degeneration_count | the CSA's folding-sink degeneration entered as eight strips, not four | power row at tt | 9.65 mW (at most 7) |
+| output_divider_short_leg | one leg of the output stage's divider ends on the wrong node, gain 6 in place of 7 | gain_10fc row | 13.22 to 12.53 mV/fC over the corners |
+| sequencer_clamp | the period clamp compares with 1 in place of 2 | logic_bench row | 11402 failures |
+| centroid_well_tap | a well tap of biquad 1's centroid pair on the wrong source (signoff/shaper.toml) | LVS | mismatch |
 
 ## Use
 
@@ -366,5 +383,9 @@ Other tools: ngspice 45 with d_cosim, Icarus Verilog, Magic, netgen and KLayout 
 shaper), OpenROAD and Yosys with the OpenROAD flow scripts at $FLOW_HOME, Python 3 with numpy, scipy, matplotlib, pytest and gdstk (installed by .ci/run from PyPI), and
 the SKY130 PDK under $PDK_ROOT.
 
-The whole of .ci/run took 34 minutes of wall time on this machine's 8 cores in the CI run of b052060, 33 of
-them in the channel's benches (the spec check's 1997 s).
+The whole of .ci/run took 78 minutes of wall time on this machine's 8 cores in the CI run of f076aad, 72 of
+them in the channel's benches (the spec check's 4290 s) and 6 in the planted faults. It took 34 minutes in
+the CI run of b052060. Most of the rise comes from ngspice's default gmin stepping, which every bench now
+keeps because the faster setting lost the operating point at some seeds and crossings (doc/failures.rst):
+the stability bench took 175 CPU-minutes against 47, and the sim, rate and noise benches about twice
+their earlier time. The model, logic and flow benches add about 17 CPU-minutes.
