@@ -172,7 +172,8 @@ shaper at each corner, with the model of commit 38023c6 (one run a corner, no mi
      - 1.53 and 5.3
      - 1.65 and 7.1
 
-The model reads 0.4 to 1.0 % high at every corner. At tt a numerical inverse transform of the measured
+The CI run of f076aad gave the same peaks, errors and spreads. The model reads 0.4 to 1.0 % high at every
+corner. At tt a numerical inverse transform of the measured
 ac response gives 159.64 mV, as the model does, so the rest is the difference between the small-signal
 response and the 10 fC transient. One model bench took 3.5 to 4.3 minutes of CPU (tt, fast_hot and slow_cold) with the machine shared,
 close to the gain bench, of which the trim search and the transient are about two thirds.
