@@ -149,7 +149,8 @@ class Timeline:
     def external(self, code, with_shape=False, probes=()):
         """Every external charge of the run at one code, each at out, in normal mode (test_en low) from a settled start.
 
-        probes: inner nodes also recorded; their records come back under "probes" in the last result.
+        probes: inner nodes also recorded; their records come back under "probes" in the last result,
+        beside the record of out.
         """
         slots = len(self.charges)
         stop = slots * SLOT
@@ -181,6 +182,7 @@ class Timeline:
             results.append(found)
         results[-1]["probes"] = {node: data[:, 2 + index] for index, node in enumerate(probes)}
         results[-1]["time"] = data[:, 0]
+        results[-1]["out"] = data[:, 1]
         return results
 
     def close(self):

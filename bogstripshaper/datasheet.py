@@ -71,30 +71,11 @@ def sweep(context):
     return rows
 
 
-def pulses(context, code):
-    """out for each charge of CHARGES at one code, from a settled start: (time from arrival, [out])."""
-    events = [(channel.event_start(index), charge) for index, charge in enumerate(CHARGES)]
-    stop = len(CHARGES) * channel.SLOT
-    body = "\n".join(channel.bench(context, code, events=events, test_en=0) + [
-        ".options method=gear",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "save v(out)",
-        f"tran {channel.STEP} {stop:.9g} 0 {channel.STEP}",
-        "wrdata wave.txt v(out)",
-        ".endc",
-    ])
-    folder, _ = context.run("pulses", f"pulses at {context.corner}", body, outputs=("wave.txt",))
-    _, data = read_table(folder / "wave.txt", 2, stop=stop)
-    offsets = np.arange(-0.2e-6, 1.2e-6, 2e-9)
-    traces = []
-    for start, charge in events:
-        arrival = channel.arrival(start)
-        found = pulse(data[:, 0], data[:, 1], arrival, 0.6e-6)
-        traces.append(np.interp(arrival + offsets, data[:, 0], data[:, 1]) - found["baseline"])
-    return offsets, traces
+def traces(found, offsets=np.arange(-0.2e-6, 1.2e-6, 2e-9)):
+    """out above its baseline around each charge's arrival, from the external run of a Timeline."""
+    time, out = found[-1]["time"], found[-1]["out"]
+    return offsets, [np.interp(channel.arrival(channel.event_start(index)) + offsets, time, out) - item["baseline"]
+                     for index, item in enumerate(found)]
 
 
 def write_csv(path, heads, rows):
@@ -107,11 +88,11 @@ def write_csv(path, heads, rows):
 def run_curves(context):
     rows = sweep(context)
     write_csv(context.directory / "codes.csv", ("code", "peaking_ns", "gain_mv_fc"), rows)
-    with channel.Timeline(context, "search", charges=[SWEEP_CHARGE]) as timeline:
+    with channel.Timeline(context, "pulses", charges=CHARGES) as timeline:
         code, _, _ = trim_search(timeline)
-    offsets, traces = pulses(context, code)
+        offsets, records = traces(timeline.external(code))
     write_csv(context.directory / "pulses.csv", ("time_ns",) + tuple(f"out_{charge:g}fc_mv" for charge in CHARGES),
-              [(offset * 1e9,) + tuple(trace[index] * 1e3 for trace in traces) for index, offset in enumerate(offsets)])
+              [(offset * 1e9,) + tuple(trace[index] * 1e3 for trace in records) for index, offset in enumerate(offsets)])
     figure("curves", "code", code)
     figure("curves", "peaking_code0_ns", rows[0][1])
     figure("curves", "peaking_code15_ns", rows[-1][1])
