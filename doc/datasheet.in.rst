@@ -44,11 +44,12 @@ Pins
 +------------------------------+-----------+-------------------------------------------------------------+
 | clk                          | input     | 10 MHz slow-control clock                                   |
 +------------------------------+-----------+-------------------------------------------------------------+
-| rst_n                        | input     | asynchronous reset of the sequencer, active low             |
+| rst_n                        | input     | asynchronous reset of the sequencer and the baseline        |
+|                              |           | holder, active low                                          |
 +------------------------------+-----------+-------------------------------------------------------------+
 | start                        | input     | test command, high for one clock cycle                      |
 +------------------------------+-----------+-------------------------------------------------------------+
-| amplitude[4:0]               | input     | injection step in DAC codes (1.61 fC a code)                |
+| amplitude[4:0]               | input     | injection step in DAC codes (1.61 fC a code at tt)          |
 +------------------------------+-----------+-------------------------------------------------------------+
 | pulses[7:0]                  | input     | number of injection steps                                   |
 +------------------------------+-----------+-------------------------------------------------------------+
@@ -56,6 +57,11 @@ Pins
 +------------------------------+-----------+-------------------------------------------------------------+
 | busy                         | output    | high from start until the last step has settled             |
 +------------------------------+-----------+-------------------------------------------------------------+
+
+The charge a code follows the MIM capacitance and the res_high_po sheet resistance, so code 6, the nearest
+to 10 fC at tt, is not the nearest at the slow and fast corners. While rst_n is low the baseline holder's
+capacitor is clamped to mid-range and out leaves its baseline; after its release, test pulses wait until out
+has returned to its baseline, which takes longest at the slow corner.
 
 Operating conditions
 --------------------
@@ -73,6 +79,10 @@ Operating conditions
 +--------------------------------------+-----------------------------------------------------+
 | loads                                | out 2 pF, test_out 5 pF and 63 idle drivers         |
 +--------------------------------------+-----------------------------------------------------+
+
+vdd is the source of the CSA's input device and the strip returns to ground, so noise on vdd reaches the
+input as the strip capacitance times that noise, and vdd (or the strip's return) must be quiet well below
+the ENC's equivalent in the shaper's band.
 
 Characteristics
 ---------------
@@ -92,13 +102,19 @@ Peaking-time trim
 The trim search fires test pulses at code 6 of the injector, reads their peaking time at test_out, runs
 successive approximation on the four bits and keeps the nearer of the last code and its neighbour. The
 tester's target at test_out is 170 ns plus a constant test-path difference. The trim bench then reads out
-for 10 fC of external charge at the chosen code. Figures of the @run@.
+for 10 fC of external charge at the chosen code. Figures of the @run@. At the fast corner the first test
+pulse after test_en rises still peaks late and low at test_out, so the peaking time is read from a later
+step.
 
 @trim@
 
 The shift of a bare input is the change of peaking time at out when the 50 pF strip is replaced by 2 pF at
-the same code, mostly through the CSA's rise. The code that the model chooses over the supply and
-temperature range at the typical process and passives (@model_run@):
+the same code, mostly through the CSA's rise.
+
+The code holds at the supply and temperature at which it was chosen. Over the ranges it moves from 6 to 11
+at typical process (table below), so the trim is run again at the operating supply and temperature. The
+code that the model chooses over the supply and temperature range at the typical process and passives
+(@model_run@):
 
 @model_trim@
 
@@ -147,6 +163,11 @@ and their commits are named in the README's section on crossed corners, from whi
 taken.
 
 @crossings@
+
+The misses that remain are each a row of signoff/pending: the gain after the trim at sf, 1.62 V, -20 C, at
+ss, 1.62 V, -20 C with res and cap low and at the two points with res and cap low of make corners, and at
+ff, 1.62 V, -20 C with res and cap low, which is not among the points of these runs; the CSA headroom at
+fs and ff, 1.62 V, 70 C; and the ENC above 1000 e at every 70 C point and at sf, 1.62 V, -20 C.
 
 Shaper core
 -----------

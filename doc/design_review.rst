@@ -264,3 +264,22 @@ cases below are what that check found.
      - None needed: the output stage and the test driver are one subcircuit, so both switches are the
        same device in the same leg.
      - trim bench (test-path difference), injector bench
+
+Review of the documents
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 32 20
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D1
+     - Six statements claimed more than they hold, or left out a condition of use: charge a code,
+       held trim code, first test pulse, rst_n, vdd noise, one ff crossing.
+     - medium
+     - Each states its conditions.
+     - README, datasheet, signoff/pending

@@ -57,20 +57,25 @@ output devices are off, its bias fades over a few microseconds before its clamps
 its supply current would move the CSA input with vdd), and its divider is opened below the top leg, so the
 63 idle drivers on the test bus leave about 10 pF of junctions on it. When test_en rises a booster charges
 its bias line until the clamps' detector trips and its Miller capacitor is precharged to the clamped level
-of its gate, so the driver has settled about 0.5 us later, well before the first test pulse.
+of its gate, so at tt the driver has settled about 0.5 us later. At the fast corner the first test pulse
+after test_en rises still peaks late and low at test_out, so the peaking time is read from a later step.
 
 The baseline holder compares out with vbl, slews a 20 pF MIM with at most 100 nA (a few mV of error
 saturates it, so it follows the median of out), and moves vx and vt through two filtered attenuators and a
 buffer of its own for each, so test mode does not move out's reference. The injector's 32-segment
 res_high_po string carries 50 uA at all times (LSB about 4 mV), and its mirror gate is filtered at 32 kHz.
 A pair of transmission gates moves the bottom plate of C_inj (one Cf unit) from the top tap to the tap
-selected by the code. Code 6 is the nearest to 10 fC. The trim spans 7.2:1 from 4.2 uA at code 0.
-The two upper bits select coarse mirror ratios of 1, 1.47, 2.17 and 3.87, and the two lower bits select fine
-legs of their own within each of these groups, so a code moves the current by about 10% up to code 8, by 12 to
-16% up to code 11 and by 20 to 25% above. The fast corners trim to the low codes, where the peaking time
+selected by the code. Code 6 is the nearest to 10 fC at tt. The charge a code follows the MIM capacitance
+and the res_high_po sheet resistance, so the nearest code moves at the slow and fast corners.
+
+The trim spans 7.2:1 from 4.2 uA at code 0. The two upper bits select coarse mirror ratios of 1, 1.47, 2.17
+and 3.87, and the two lower bits select fine legs of their own within each of these groups, so a code moves
+the current by about 10% up to code 8, by 12 to 16% up to code 11 and by 20 to 25% above. The fast corners trim to the low codes, where the peaking time
 follows the current more closely, so every corner sees a step of 4 to 5% of the peaking time. Every nfet
 of the reference, its copies and the fine stage is one unit, and the coarse stage one pfet unit, so the
-steps hold at every corner.
+steps hold at every corner. The code holds at the supply and temperature at which it was chosen. Over the
+ranges it moves from 6 to 11 at typical process (the model's trim table in the datasheet, make model on
+df2a374), so the trim is run again at the operating supply and temperature.
 
 The shaper is the drawn core. layout/shaper.py reads every size from circuit/shaper.spice and draws the
 cell with gdstk: devices in rows with each terminal strapped up to a rail of its net, rails run to a band
@@ -93,13 +98,15 @@ extraction of this cell.
 | vbl | input | baseline reference, 350 mV through 1 kOhm |
 | iref | input | 10 uA reference current sourced into the pin |
 | trim[3:0] | input | peaking-time trim code, static |
-| clk, rst_n, start | input | 10 MHz slow-control clock, asynchronous reset (active low), test command |
+| clk, rst_n, start | input | 10 MHz slow-control clock, asynchronous reset of the sequencer and the baseline holder (active low), test command |
 | amplitude[4:0], pulses[7:0], period[7:0] | input | injection step in DAC codes, number of steps, step period in 1.6 us units |
 | busy | output | high from start until the last step has settled |
 
 The analog top level is circuit/channel.spice with one subcircuit a block in circuit/ (csa, shaper,
 outstage, blh, injector, bias). Its digital inputs (trim, code, inject, test_en, rst_n) enter each block
-through that block's own transistor inverters.
+through that block's own transistor inverters. While rst_n is low the baseline holder's capacitor is
+clamped to mid-range and out leaves its baseline; after its release, test pulses wait until out has
+returned to its baseline, which takes longest at the slow corner.
 
 ## Results
 
@@ -256,9 +263,11 @@ vx buffer's input pair leaves saturation behind its slow pfet mirror and vx foll
 The channel at fs, -20 C, which gave no pulse in make corners, works at both supplies: its operating point
 had been lost to the solver's gmin stepping, not to the circuit. The misses that remain are the gain at sf,
 1.62 V, -20 C and at ss, 1.62 V, -20 C with res and cap low, the gain at the two points with res and cap low
-of b7c57e5 (13.12 and 13.93 mV/fC, where biquad 1's peak follows the untrimmed tau_0), the CSA headroom at
+of b7c57e5 (13.12 and 13.93 mV/fC, where biquad 1's peak follows the untrimmed tau_0), the gain at ff,
+1.62 V, -20 C with res and cap low, a cold low-supply point with res and cap low that is not among the
+points of corners/crossings.toml (they pair ff with res and cap low only at 1.98 V, -20 C), the CSA headroom at
 fs and ff, 1.62 V, 70 C (32 and 46 mV, at the load cascode XM4), and the ENC above 1000 e at every
-hot point. Each is a row of signoff/pending.
+70 C point and at sf, 1.62 V, -20 C. Each is a row of signoff/pending.
 
 ### Shaper core
 
