@@ -75,7 +75,7 @@ follows the current more closely, so every corner sees a step of 4 to 5% of the 
 of the reference, its copies and the fine stage is one unit, and the coarse stage one pfet unit, so the
 steps hold at every corner. The code holds at the supply and temperature at which it was chosen. Over the
 ranges it moves from 6 to 11 at typical process (the model's trim table in the datasheet, make model on
-df2a374), so the trim is run again at the operating supply and temperature.
+767eba4), so the trim is run again at the operating supply and temperature.
 
 The shaper is the drawn core. layout/shaper.py reads every size from circuit/shaper.spice and draws the
 cell with gdstk: devices in rows with each terminal strapped up to a rail of its net, rails run to a band
