@@ -286,24 +286,23 @@ def model_trim_table(records):
 
 
 def crossings():
-    """The README's crossed-corner tables in rst, each after the paragraph that names its run."""
+    """The README's section on crossed corners in rst: its paragraphs as they stand and its tables as grids."""
     text = README.read_text()
     match = re.search(r"^### Crossed corners\n(.*?)(?=^#)", text, re.MULTILINE | re.DOTALL)
     if not match:
         raise MeasureError("the README has no section on crossed corners")
     blocks = [block.strip() for block in match.group(1).split("\n\n") if block.strip()]
     out = []
-    for index, block in enumerate(blocks):
+    for block in blocks:
         if not block.startswith("|"):
+            out.append(re.sub(r"`([^`]+)`", r"``\1``", block))
             continue
         lines = block.splitlines()
         cells = [[cell.strip() for cell in line.strip().strip("|").split("|")] for line in lines]
         if len(cells) < 3 or not set(lines[1]) <= set("|-: "):
             raise MeasureError("a crossed-corner table of the README is garbled")
-        if index and not blocks[index - 1].startswith("|"):
-            out.append(re.sub(r"`([^`]+)`", r"``\1``", blocks[index - 1]))
         out.append(grid(cells[0], cells[2:]))
-    if not out:
+    if not any(block.startswith("|") for block in blocks):
         raise MeasureError("the README's section on crossed corners holds no table")
     return "\n\n".join(out)
 

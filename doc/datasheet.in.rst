@@ -158,16 +158,10 @@ added in quadrature, against the budget at fast_hot (e rms, @run@).
 Crossed corners
 ---------------
 
-The shortest benches were run once at the crossings of the specification's ranges outside CI. The runs
-and their commits are named in the README's section on crossed corners, from which these tables are
-taken.
+The shortest benches were run once at the crossings of the specification's ranges outside CI. This
+section is the README's section on crossed corners, which names the runs and their commits.
 
 @crossings@
-
-The misses that remain are each a row of signoff/pending: the gain after the trim at sf, 1.62 V, -20 C, at
-ss, 1.62 V, -20 C with res and cap low and at the two points with res and cap low of make corners, and at
-ff, 1.62 V, -20 C with res and cap low, which is not among the points of these runs; the CSA headroom at
-fs and ff, 1.62 V, 70 C; and the ENC above 1000 e at every 70 C point and at sf, 1.62 V, -20 C.
 
 Shaper core
 -----------

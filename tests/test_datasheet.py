@@ -46,11 +46,12 @@ def test_grid_table_has_a_rule_per_row():
 def test_crossings_from_a_readme(tmp_path, monkeypatch):
     readme = tmp_path / "README.md"
     readme.write_text("# x\n\n### Crossed corners\n\nRun of `make corners` on abc.\n\n| point | code |\n|---|---|\n"
-                      "| ss | 4 |\n\n### Next\n")
+                      "| ss | 4 |\n\nThe miss at ss.\n\n### Next\n")
     monkeypatch.setattr(datasheet, "README", readme)
     text = datasheet.crossings()
     assert text.startswith("Run of ``make corners`` on abc.")
     assert "| ss    | 4    |" in text
+    assert text.endswith("The miss at ss.")
     readme.write_text("# x\n\n### Crossed corners\n\nno table\n\n### Next\n")
     with pytest.raises(MeasureError):
         datasheet.crossings()
