@@ -57,7 +57,8 @@ output devices are off, its bias fades over a few microseconds before its clamps
 its supply current would move the CSA input with vdd), and its divider is opened below the top leg, so the
 63 idle drivers on the test bus leave about 10 pF of junctions on it. When test_en rises a booster charges
 its bias line until the clamps' detector trips and its Miller capacitor is precharged to the clamped level
-of its gate, so at tt the driver has settled about 0.5 us later. At the fast corner the first test pulse
+of its gate, so at tt the driver has settled about 0.5 us later (runs named in doc/failures.rst, test
+driver still waking at the first test pulse). At the fast corner the first test pulse
 after test_en rises still peaks late and low at test_out, so the peaking time is read from a later step.
 
 The baseline holder compares out with vbl, slews a 20 pF MIM with at most 100 nA (a few mV of error
