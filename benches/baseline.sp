@@ -1,5 +1,6 @@
 * idle output baseline after the holder has settled, at both end codes of the trim
-.param trim=0 cdet=50p
+* the bench sets the first end code, trim=0
+.param cdet=50p
 .include circuit/channel.spice
 .include build/bench/outstage_x63.spice
 .include benches/fixture.inc
@@ -12,7 +13,7 @@ iq in 0 0
 vhold_low hold_low 0 {hold_low}
 vhold_high hold_high 0 {hold_high}
 
-* a trim search for each of the 30 seeded samples would cost about 15 CPU-minutes, so both end codes run instead
+* a trim search for each of the 30 seeded samples would cost more than the two end codes, so they run instead
 .options method=gear
 .control
 set num_threads=1

@@ -1,13 +1,16 @@
 """Idle baseline and the held voltage's room, from the baseline deck's runs at both end codes."""
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from .measure import MeasureError, read_table
+from .spice import ROOT, Context, SimulationError
+from .trimmed import deck_body
+
+DECK = ROOT / "benches" / "baseline.sp"
 
 CODES = (0, 15)
 FIRST = (2.0e-6, 2.5e-6)
@@ -58,12 +61,16 @@ def report(folder):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="idle baseline at both end codes")
-    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--corner", default="tt", help="corner when run outside sign-off")
     args = parser.parse_args(argv)
+    context = Context(args.corner)
     try:
-        report(args.folder)
-    except (MeasureError, OSError) as error:
-        print(f"baseline post failed: {error}", file=sys.stderr)
+        # the deck sets the second end code itself
+        title, body = deck_body(DECK, CODES[0])
+        folder, _ = context.run("baseline", title, body, outputs=tuple(f"baseline_code{code}.txt" for code in CODES))
+        report(folder)
+    except (MeasureError, SimulationError, OSError) as error:
+        print(f"# baseline failed: {error}", file=sys.stderr)
         return 1
     return 0
 

@@ -214,7 +214,7 @@ def run_noise(context):
     figure("noise", "code", code)
     contributors = {name: float(value) for name, value in CONTRIBUTOR.findall(log)
                     if not name.endswith(MECHANISMS)}
-    shaper = channel_nets(context.netlist.read_text())
+    shaper = channel_nets(context.cells.read_text())
     for group, electrons in grouped_enc(contributors, enc, shaper).items():
         figure("noise", f"enc_{group}_e", electrons)
     total = sum(value ** 2 for value in contributors.values())

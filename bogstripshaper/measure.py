@@ -1,6 +1,7 @@
 """Pulse and noise measurements on ngspice output: peak, peaking time, pulse shape, INL, ENC."""
 
 import math
+import re
 
 import numpy as np
 
@@ -172,3 +173,27 @@ def worst(values, key=abs):
     if not values:
         raise MeasureError("nothing to pick a worst from")
     return max(values, key=key)
+
+
+# a line of 'print all' at an operating point: a node and its voltage (branch currents hold a '#')
+SOLUTION = re.compile(r"^\s*([\w.]+)\s*=\s*(\S+)\s*$", re.MULTILINE)
+
+
+def nodeset(path):
+    """A .nodeset line of every node voltage that 'print all' wrote at an operating point."""
+    try:
+        text = open(path).read()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from None
+    values = []
+    for name, value in SOLUTION.findall(text):
+        try:
+            number = float(value)
+        except ValueError:
+            raise MeasureError(f"{name} was printed as {value} in {path}") from None
+        if not math.isfinite(number):
+            raise MeasureError(f"{name} was printed as {value} in {path}")
+        values.append(f"v({name})={number:.9g}")
+    if len(values) < 10:
+        raise MeasureError(f"{path} holds no operating point")
+    return ".nodeset " + " ".join(values)

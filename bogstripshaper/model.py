@@ -17,7 +17,7 @@ from scipy.signal import tf2ss
 
 from . import channel
 from .bench import TARGET_NS, TEST_PATH_NS, figure, note, trim_search
-from .measure import ELECTRON, MeasureError, inl_pct, peak, read_table
+from .measure import ELECTRON, MeasureError, inl_pct, nodeset, peak, read_table
 from .spice import CELLS, ROOT, Context, SimulationError
 from .trim import CODES, search
 
@@ -321,7 +321,6 @@ def phasors(path, names, stop):
 
 
 PRINTED = re.compile(r"^v\(([\w.]+)\)\s*=\s*(\S+)\s*$", re.MULTILINE)
-SOLUTION = re.compile(r"^\s*([\w.]+)\s*=\s*(\S+)\s*$", re.MULTILINE)
 
 
 def printed_voltages(log, names):
@@ -337,26 +336,6 @@ def printed_voltages(log, names):
     if missing:
         raise MeasureError(f"the operating point printed no {', '.join(missing)}")
     return found
-
-
-def nodeset(path):
-    """A .nodeset line of every node voltage that 'print all' wrote at an operating point."""
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error}") from None
-    values = []
-    for name, value in SOLUTION.findall(text):
-        try:
-            number = float(value)
-        except ValueError:
-            raise MeasureError(f"{name} was printed as {value} in {path}") from None
-        if not math.isfinite(number):
-            raise MeasureError(f"{name} was printed as {value} in {path}")
-        values.append(f"v({name})={number:.9g}")
-    if len(values) < 10:
-        raise MeasureError(f"{path} holds no operating point")
-    return ".nodeset " + " ".join(values)
 
 
 def channel_lines(context, code, cdet):

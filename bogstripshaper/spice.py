@@ -69,6 +69,92 @@ def stand_ins(text, subckt, device, cell=None):
     return found
 
 
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?$", re.IGNORECASE)
+# the diffusion geometry of a MOS, which adds up over its fingers; everything else must be equal to merge
+DIFFUSION = ("ad", "as", "pd", "ps")
+SWAPPED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd", "nrd": "nrs", "nrs": "nrd"}
+
+
+def number(text):
+    match = NUMBER.match(text.strip())
+    if not match:
+        raise SimulationError(f"{text} is no number")
+    return float(match.group(1)) * SUFFIXES.get((match.group(2) or "").lower(), 1.0)
+
+
+def merge_parallel(text):
+    """Netlist text in which the devices of a subcircuit that lie in parallel are one device with m and mult.
+
+    An extraction gives every finger of a drawn device as its own instance, and each instance of a kit
+    device expands the kit's whole subcircuit with its model bins, so the drawn shaper costs ngspice ten
+    times the devices of its schematic. Fingers with the same model, nets (drain and source either way
+    round, their diffusions swapped with them), width, length and other parameters are one device m
+    times as wide: the merged device takes m, and mult for the kit's mismatch, which it scales by
+    1/sqrt(w l mult) as for m fingers drawn apart, and the mean of the fingers' diffusion areas and
+    perimeters, so their sums are kept. Wiring, parasitic capacitors and devices that already carry m
+    or mult are left as they are. The merged device keeps the name of its first finger.
+    """
+    lines = re.sub(r"\n\+", " ", text).splitlines()
+    out = []
+    groups = None
+    for line in lines:
+        words = line.split()
+        head = words[0].lower() if words else ""
+        if head == ".subckt":
+            groups = {}
+            out.append(line)
+            continue
+        if head.startswith(".ends") and groups is not None:
+            for name, nets, model, params, count in groups.values():
+                if model is None:
+                    out.append(name)
+                    continue
+                params = dict(params, **{key: f"{value / count:.9g}" for key, value in params.items()
+                                        if key in DIFFUSION})
+                if count > 1:
+                    out.append(f"* {name}: {count} parallel devices of the netlist")
+                    params.update(m=str(count), mult=str(count))
+                out.append(" ".join([name, *nets, model] + [f"{key}={value}" for key, value in params.items()]))
+            groups = None
+            out.append(line)
+            continue
+        if groups is None or not head.startswith("x") or "$" in line:
+            out.append(line)
+            continue
+        plain = [word for word in words[1:] if "=" not in word]
+        params = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
+        model = plain[-1] if plain else ""
+        if not model.lower().startswith("sky130_fd_pr__") or "m" in params or "mult" in params:
+            groups[("alone", len(groups))] = (line, None, None, None, 1)
+            continue
+        nets = plain[:-1]
+        try:
+            for key in DIFFUSION:
+                if key in params:
+                    params[key] = number(params[key])
+        except SimulationError as error:
+            raise SimulationError(f"{words[0]}: {error}") from None
+        # a MOS is compared with its drain and source in name order; a finger the other way round
+        # has its diffusions swapped when it is added to the first
+        turned = "fet" in model.lower() and len(nets) == 4 and nets[2].lower() < nets[0].lower()
+        upright = {SWAPPED.get(key, key): value for key, value in params.items()} if turned else params
+        order = [nets[2], nets[1], nets[0], nets[3]] if turned else nets
+        same = tuple(sorted((key, value) for key, value in upright.items() if key not in DIFFUSION))
+        key = (model.lower(), tuple(net.lower() for net in order), same)
+        if key in groups:
+            name, first_nets, first_model, total, count = groups[key]
+            first_turned = first_nets != [net for net in order] and "fet" in model.lower()
+            added = {SWAPPED.get(item, item): value for item, value in upright.items()} if first_turned else upright
+            for item in DIFFUSION:
+                if item in total:
+                    total[item] += added.get(item, 0.0)
+            groups[key] = (name, first_nets, first_model, total, count + 1)
+        else:
+            groups[key] = (words[0], nets, model, params, 1)
+    return "\n".join(out) + "\n"
+
+
 def probe_names(body, netlist_text, channel_text=None):
     """Deck text whose device probes (@m.xdut.INSTANCE.DEVICE.) name, for a drawn cell, the first
     finger that stands for the schematic device. Fingers share their drain, gate and source nets."""
@@ -115,12 +201,23 @@ class Context:
         if not IDLE_LOAD.exists():
             raise SimulationError(f"{IDLE_LOAD} is missing; make builds it")
 
+    @property
+    def cells(self):
+        """The cells as the decks include them: the netlist with its parallel devices merged (merge_parallel)."""
+        text = merge_parallel(self.netlist.read_text())
+        path = self.directory / "cells_merged.spice"
+        if not path.exists() or path.read_text() != text:
+            temporary = path.with_name(f".cells_merged.{os.getpid()}")
+            temporary.write_text(text)
+            os.replace(temporary, path)
+        return path
+
     def deck(self, title, body, netlist=None, channel=None):
         """A deck of the channel; netlist and channel replace the cells and the top level for a probed run."""
         return "\n".join([
             title,
             f".include {self.header}",
-            f".include {netlist or self.netlist}",
+            f".include {netlist or self.cells}",
             f".include {channel or CHANNEL}",
             f".include {IDLE_LOAD}",
             body.rstrip(),

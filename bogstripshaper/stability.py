@@ -8,7 +8,7 @@ import numpy as np
 
 from . import channel
 from .loop import break_gate, loop_gain_from_probe, phase_margin
-from .measure import MeasureError, read_table
+from .measure import MeasureError, nodeset, read_table
 from .spice import CHANNEL, Context, SimulationError, stand_ins, subcircuit
 from .trimmed import search_code
 
@@ -53,8 +53,19 @@ def probed(cells, top, subckt, device, instance):
     raise MeasureError(f"no instance {instance} in the channel")
 
 
-def ac_runs(context, loop, subckt, device, instance, test_en, cdet, code):
-    cells, top = probed(context.netlist.read_text(), CHANNEL.read_text(),
+def operating_point(context, test_en, cdet, code):
+    """A .nodeset of the channel's operating point with test_en at this level: the probes are zero at DC,
+    so every loop broken at that level starts from it, where gmin stepping from nothing takes thousands of
+    iterations for each analysis."""
+    lines = channel.bench(context, code, cdet, test_en=test_en)
+    body = "\n".join(lines + [".control", "set num_threads=1", "op", "print all > solution.txt", ".endc"])
+    folder, _ = context.run(f"op_test_en{test_en}", f"operating point at {context.corner}", body,
+                            outputs=("solution.txt",))
+    return nodeset(folder / "solution.txt")
+
+
+def ac_runs(context, loop, subckt, device, instance, test_en, cdet, code, start):
+    cells, top = probed(context.cells.read_text(), CHANNEL.read_text(),
                         subckt, device, instance)
     cells_path = context.directory / f"cells_{loop}.spice"
     top_path = context.directory / f"channel_{loop}.spice"
@@ -63,17 +74,19 @@ def ac_runs(context, loop, subckt, device, instance, test_en, cdet, code):
     lines = channel.bench(context, code, cdet, test_en=test_en)
     forward = f"xdut.{instance}.loop_gate"
     probe = f"v.xdut.{instance}.vloop"
+    # the second sweep swaps the injected voltage for the injected current; alter changes only their ac
+    # magnitudes, so the circuit is not loaded again
     body = "\n".join(lines + [
         ".param loop_v=1 loop_i=0",
+        start,
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
         f"ac dec 20 {START} {STOP}",
         f"let forward = v({forward})",
-        "alterparam loop_v=0",
-        "alterparam loop_i=1",
-        "reset",
+        f"alter @{probe}[acmag] = 0",
+        f"alter @i.xdut.{instance}.iloop[acmag] = 1",
         f"ac dec 20 {START} {STOP}",
         f"let back = i({probe})",
         "let forward1 = ac1.forward",
@@ -94,14 +107,15 @@ def main(argv=None):
     try:
         code = search_code(context, cdet)
         print(f"code = {code}")
+        starts = {test_en: operating_point(context, test_en, cdet, code) for test_en in (0, 1)}
         for loop, subckt, device, instance, test_en in LOOPS:
-            frequency, gain = ac_runs(context, loop, subckt, device, instance, test_en, cdet, code)
+            frequency, gain = ac_runs(context, loop, subckt, device, instance, test_en, cdet, code, starts[test_en])
             margin, crossing = phase_margin(frequency, gain)
             margins[loop] = margin
             print(f"# {loop}: {margin:.1f} deg at {crossing / 1e6:.3g} MHz, loop gain {abs(gain[0]):.3g} at {frequency[0]:.3g} Hz")
             print(f"pm_{loop}_deg = {margin:.4g}")
         for loop, subckt, device, instance, test_en in OPEN_LOOPS:
-            frequency, gain = ac_runs(context, loop, subckt, device, instance, test_en, cdet, code)
+            frequency, gain = ac_runs(context, loop, subckt, device, instance, test_en, cdet, code, starts[test_en])
             peak = float(np.max(np.abs(gain)))
             print(f"{loop}_max_gain_db = {20 * np.log10(peak):.4g}")
             if peak >= 1:

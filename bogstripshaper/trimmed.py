@@ -68,7 +68,7 @@ def main(argv=None):
     try:
         code = search_code(context)
         title, body = deck_body(ROOT / args.deck, code)
-        body = probe_names(body, context.netlist.read_text())
+        body = probe_names(body, context.cells.read_text())
         folder, log = context.run(name, title, body, outputs=tuple(args.output))
         if args.post in ("sim", "injector"):
             events.POSTS[args.post](folder, context.vdd, context.netlist)
