@@ -1,5 +1,5 @@
-* idle output baseline after the holder has settled, at both end codes of the trim
-* the bench sets the first end code, trim=0
+* idle output baseline after the holder has settled at one code of the trim: the bench runs it at both
+* end codes (trim), each from the .nodeset of its own operating point
 .param cdet=50p
 .include circuit/channel.spice
 .include build/bench/outstage_x63.spice
@@ -13,7 +13,8 @@ iq in 0 0
 vhold_low hold_low 0 {hold_low}
 vhold_high hold_high 0 {hold_high}
 
-* a trim search for each of the 30 seeded samples would cost more than the two end codes, so they run instead
+* the two end codes stand for the trim range, where a trim search for each of the 30 seeded samples would
+* cost more
 .options method=gear
 .control
 set num_threads=1
@@ -21,10 +22,6 @@ set wr_singlescale
 set wr_vecnames
 save v(out) v(xdut.xholder.hold) v(hold_low) v(hold_high)
 tran 2n 3u 0 2n
-wrdata baseline_code0.txt v(out) v(xdut.xholder.hold) v(hold_low) v(hold_high)
-alterparam trim=15
-reset
-tran 2n 3u 0 2n
-wrdata baseline_code15.txt v(out) v(xdut.xholder.hold) v(hold_low) v(hold_high)
+wrdata baseline.txt v(out) v(xdut.xholder.hold) v(hold_low) v(hold_high)
 .endc
 .end

@@ -1,16 +1,20 @@
 """Idle baseline and the held voltage's room, from the baseline deck's runs at both end codes."""
 
 import argparse
+import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from .measure import MeasureError, read_table
+from .measure import MeasureError, nodeset, read_table
 from .spice import ROOT, Context, SimulationError
 from .trimmed import deck_body
 
 DECK = ROOT / "benches" / "baseline.sp"
+CONTROL = re.compile(r"^\.control\b.*?^\.endc\b[^\n]*", re.MULTILINE | re.DOTALL | re.IGNORECASE)
+# ngspice tries source stepping last; where it fails, a transient starts from wherever the stepping left off
+STEPPING_FAILED = re.compile(r"source stepping failed", re.IGNORECASE)
 
 CODES = (0, 15)
 FIRST = (2.0e-6, 2.5e-6)
@@ -50,13 +54,56 @@ def idle_figures(time, out, hold, low, high):
     }
 
 
-def report(folder):
+def report(folders):
+    """Prints the figures of the runs at both end codes: {code: folder of its run}."""
     for code in CODES:
-        _, data = read_table(Path(folder) / f"baseline_code{code}.txt", 5, stop=SECOND[1])
+        _, data = read_table(Path(folders[code]) / "baseline.txt", 5, stop=SECOND[1])
         figures = idle_figures(*data.T)
         print(f"# code {code}: " + ", ".join(f"{name} {value:.4g}" for name, value in figures.items()))
         for name in ("baseline_mv", "hold_margin_mv"):
             print(f"{name} = {figures[name]:.5g}")
+
+
+def circuit(body):
+    """The deck's lines without its .control section."""
+    return CONTROL.sub("", body)
+
+
+def operating_point(context, code, body, start=""):
+    """A .nodeset of the operating point at one code, from ngspice's own stepping or from start; None
+    where the stepping failed."""
+    control = [start, ".control", "set num_threads=1", "op", "print all > solution.txt", ".endc"]
+    try:
+        folder, log = context.run(f"op_code{code}", f"operating point at code {code}",
+                                  "\n".join([circuit(body)] + control), outputs=("solution.txt",))
+    except SimulationError as error:
+        print(f"# operating point at code {code}: {error}", file=sys.stderr)
+        return None
+    if STEPPING_FAILED.search(log):
+        print(f"# operating point at code {code}: ngspice's stepping failed", file=sys.stderr)
+        return None
+    return nodeset(folder / "solution.txt")
+
+
+def run(context):
+    """Both end codes, each from its own operating point; a code whose operating point ngspice's stepping
+    misses starts it from the other code's."""
+    bodies = {code: deck_body(DECK, code) for code in CODES}
+    starts = {code: operating_point(context, code, bodies[code][1]) for code in CODES}
+    for code in CODES:
+        if starts[code] is None:
+            found = [starts[other] for other in CODES if starts[other] is not None]
+            if not found:
+                raise MeasureError("no operating point at either end code")
+            starts[code] = operating_point(context, code, bodies[code][1], start=found[0])
+            if starts[code] is None:
+                raise MeasureError(f"no operating point at code {code}, from the other code's either")
+    folders = {}
+    for code in CODES:
+        title, body = bodies[code]
+        text = CONTROL.sub(lambda match: starts[code] + "\n" + match.group(0), body, count=1)
+        folders[code], _ = context.run(f"baseline_code{code}", title, text, outputs=("baseline.txt",))
+    return folders
 
 
 def main(argv=None):
@@ -65,10 +112,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     context = Context(args.corner)
     try:
-        # the deck sets the second end code itself
-        title, body = deck_body(DECK, CODES[0])
-        folder, _ = context.run("baseline", title, body, outputs=tuple(f"baseline_code{code}.txt" for code in CODES))
-        report(folder)
+        report(run(context))
     except (MeasureError, SimulationError, OSError) as error:
         print(f"# baseline failed: {error}", file=sys.stderr)
         return 1

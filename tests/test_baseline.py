@@ -42,3 +42,11 @@ def test_short_record_fails():
     keep = time < 2.2e-6
     with pytest.raises(MeasureError):
         idle_figures(time[keep], out[keep], hold[keep], low[keep], high[keep])
+
+
+def test_circuit_drops_the_control_section_only():
+    from bogstripshaper.baseline import CONTROL, circuit
+
+    body = "* deck\nr1 a 0 1k\n.control\ntran 2n 3u\nwrdata x.txt v(a)\n.endc\n.options method=gear\n"
+    assert circuit(body) == "* deck\nr1 a 0 1k\n\n.options method=gear\n"
+    assert CONTROL.sub(lambda match: ".nodeset v(a)=1\n" + match.group(0), body).index(".nodeset") < body.index(".control") + 1
