@@ -172,7 +172,10 @@ shaper at each corner, with the model of commit 38023c6 (one run a corner, no mi
      - 1.53 and 5.3
      - 1.65 and 7.1
 
-The CI run of f076aad gave the same peaks, errors and spreads. The model reads 0.4 to 1.0 % high at every
+The CI run of f076aad gave the same peaks, errors and spreads. The CI run of dc8933a, whose decks merge the
+extraction's parallel fingers and so draw other mismatch values, gave the same peaks and errors, seeded
+peaking-time spreads of 2.7, 2.4 and 3.1 % and 64 trimmed channels with 1.65 and 5.8, 1.54 and 5.4, and 1.48
+and 5.8 ns (tt, slow_cold, fast_hot). The model reads 0.4 to 1.0 % high at every
 corner. At tt a numerical inverse transform of the measured
 ac response gives 159.64 mV, as the model does, so the rest is the difference between the small-signal
 response and the 10 fC transient. One model bench took 3.5 to 4.3 minutes of CPU (tt, fast_hot and slow_cold) with the machine shared,

@@ -115,8 +115,8 @@ The datasheet (doc/datasheet.rst, written by `make datasheet`) gives every row o
 corner with its source and the run that made it, with the trim tables, the noise contributors against the
 budget, the crossed corners and the main curves. The tables below are the same runs in short.
 
-Every figure below is from the CI run of commit f076aad (.ci/run on a clean clone with an empty HOME,
-78 minutes), with the shaper simulated from its extraction and the other blocks from their schematics with
+Every figure below is from the CI run of commit dc8933a (.ci/run on a clean clone with an empty HOME,
+54 minutes), with the shaper simulated from its extraction and the other blocks from their schematics with
 junction areas and estimated wire loads. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -20 C,
 res and cap high) and fast_hot (ff, 1.98 V, 70 C, res and cap low). Rows marked open are on
 signoff/pending.
@@ -126,21 +126,21 @@ signoff/pending.
 | trim code chosen (of 0 to 15) | | 9 | 11 | 6 |
 | trim step at that code, % of the peaking time | | 4.1 | 4.9 | 3.5 |
 | peaking time at out after trim, ns | 161.5 to 178.5 | 171.6 | 176.0 | 171.4 |
-| peaking time after trim, 8 mismatch seeds, ns | 161.5 to 178.5 | 167.5 to 174.7 | | |
+| peaking time after trim, 8 mismatch seeds, ns | 161.5 to 178.5 | 169.1 to 176.6 | | |
 | gain at 10 fC after trim, mV/fC | 14 to 17 | 15.77 | 15.52 | 14.91 |
-| gain after trim, 8 mismatch seeds, mV/fC | | 14.96 to 16.08 | | |
+| gain after trim, 8 mismatch seeds, mV/fC | | 15.45 to 16.17 | | |
 | INL over 2 to 40 fC, % of the 40 fC peak | at most 2 | 0.11 | 0.07 | 0.23 |
 | largest OTA differential input at 40 fC, mV | | 86.2 | 86.8 | 80.9 |
 | ENC at 50 pF, e rms | at most 1000 | 948 | 836 | 1092 (open) |
-| baseline, 10 mismatch seeds, mV | 338 to 362 | 345.6 to 351.5 | 345.2 to 351.0 | 346.1 to 352.0 |
-| held voltage's distance to its span's ends, mV | at least 100 (own) | 318 or more | 166 or more | 431 or more |
+| baseline, 10 mismatch seeds, mV | 338 to 362 | 346.6 to 355.3 | 346.2 to 354.7 | 347.2 to 355.8 |
+| held voltage's distance to its span's ends, mV | at least 100 (own) | 333 or more | 175 or more | 410 or more |
 | gain through the injector at code 6, % | -3 to 3 | -1.88 | -1.88 | -1.92 |
 | supply power, mW | at most 7 | 6.57 | | |
 | model's peak at 10 fC against the transistors', % | -3 to 3 | 0.41 | 0.87 | 1.00 |
-| trim replayed on 64 channels by the model, sigma of the peaking time, ns | | 1.72 | 1.53 | 1.65 |
+| trim replayed on 64 channels by the model, sigma of the peaking time, ns | | 1.65 | 1.54 | 1.48 |
 | whole channel with the sequencer, worst event error, % | at most 5 | 2.19 | 3.06 | 2.06 |
 | worst phase margin, 2 pF / 50 pF input, deg | at least 45 | 55.1 / 59.6 | 56.3 / 66.2 | 54.8 / 48.2 |
-| start-up to within 12 mV of a 338 to 362 mV baseline, us | at most 1000 | 122.4 | 119.3 | 250.0 |
+| start-up to within 12 mV of a 338 to 362 mV baseline, us | at most 1000 | 122.5 | 119.4 | 250.0 |
 | smallest V_DS - V_DSsat of the CSA and stage 1 at 50 fC, mV | at least 50 (own) | 123.2 | 66.9 | 135.9 |
 | pulse at twice the peaking time, % of peak | at most 22.5 (own) | 12.1 | 17.1 | 5.9 |
 | baseline shift under 20 fC at 60 kHz, mV | at most 5 (stretch) | 0.0007 | 0.0003 | 0.0025 |
@@ -150,14 +150,16 @@ signoff/pending.
 | sequencer testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | |
 | sequencer flow: setup and hold slack (ns), route violations | at least 0, at least 0, 0 | 76.19, 0.088, 0 | | |
 
-The gain moves by -1.6% from tt to slow_cold and -5.5% to fast_hot after the trim, inside the window of
-plus or minus 9.7% around 15.5 mV/fC. The trim chooses codes 6 to 11 of 0 to 15 at the locked corners and
-codes 2 to 14 over the crossings. The tester trims test_out to 175.9 ns, 170 ns plus a constant test-path
-difference of 5.9 ns. In this run the difference is 2.9 to 4.0 ns over the corners and 1.2 to 5.4 ns over
-the eight seeds at tt, so out lands 1.4 to 6 ns above 170 ns. The corners' spread (1.1 ns) is now near the
-1 ns that the plan allows, and a target near 3.4 ns would centre out. Every one of the 30 baseline runs
-found its operating point, and the injector's test pulses read about 2% low at every corner, most of it the driver's supply current
-through the bench's 0.2 Ohm supply resistance.
+The gain moves by -1.6% from tt to slow_cold and -5.5% to fast_hot after the trim, inside the window of plus
+or minus 9.7% around 15.5 mV/fC. The trim chooses codes 6 to 11 of 0 to 15 at the locked corners and codes 2
+to 14 over the crossings. The tester trims test_out to 175.9 ns, 170 ns plus a constant test-path difference
+of 5.9 ns. In this run the difference is 2.9 to 4.0 ns over the corners and 0.2 to 4.1 ns over the eight seeds
+at tt, so out lands 1.4 to 6 ns above 170 ns at the corners and from 0.9 ns below to 6.6 ns above it over the
+seeds. The corners' spread (1.1 ns) is now near the 1 ns that the plan allows, and a target near 3.4 ns would
+centre out. Every one of the 30 baseline runs found its operating point at both end codes by ngspice's own
+stepping, so none needed the other code's nodeset (the bench's fallback, doc/failures.rst), and the injector's
+test pulses read about 2% low at every corner, most of it the driver's supply current through the bench's
+0.2 Ohm supply resistance.
 
 ### ENC against the budget
 
@@ -393,9 +395,12 @@ Other tools: ngspice 45 with d_cosim, Icarus Verilog, Magic, netgen and KLayout 
 shaper), OpenROAD and Yosys with the OpenROAD flow scripts at $FLOW_HOME, Python 3 with numpy, scipy, matplotlib, pytest and gdstk (installed by .ci/run from PyPI), and
 the SKY130 PDK under $PDK_ROOT.
 
-The whole of .ci/run took 78 minutes of wall time on this machine's 8 cores in the CI run of f076aad, 72 of
-them in the channel's benches (the spec check's 4290 s) and 6 in the planted faults. It took 34 minutes in
-the CI run of b052060. Most of the rise comes from ngspice's default gmin stepping, which every bench now
-keeps because the faster setting lost the operating point at some seeds and crossings (doc/failures.rst):
-the stability bench took 175 CPU-minutes against 47, and the sim, rate and noise benches about twice
-their earlier time. The model, logic and flow benches add about 17 CPU-minutes.
+The whole of .ci/run took 54 minutes of wall time on this machine's 8 cores in the CI run of dc8933a, 44 of
+them in the channel's benches (the spec check's 2637 s, about 341 CPU-minutes over its runs) and 6 in the
+planted faults, against 78 minutes in the CI run of f076aad. The decks include the cells with the extraction's
+parallel fingers merged into one device each (bogstripshaper/spice.py, merge_parallel), which gives ngspice
+665 kit instances where the cells with the extraction list 1706, and the stability bench starts its loops from
+one operating point, so it took 31 CPU-minutes against 175. Each operating point still needs ngspice's default
+stepping (a scratch op of the gain bench's external deck at tt from that run: 5203 iterations, 35 s of CPU),
+because the faster settings lost it at some seeds and crossings (doc/failures.rst); the 30 baseline runs (69
+CPU-minutes), the trim bench with its 8 seeds (55) and the sim bench (46) cost the most.
