@@ -49,7 +49,7 @@ Pins
 +------------------------------+-----------+-------------------------------------------------------------+
 | start                        | input     | test command, high for one clock cycle                      |
 +------------------------------+-----------+-------------------------------------------------------------+
-| amplitude[4:0]               | input     | injection step in DAC codes (1.61 fC a code at tt)          |
+| amplitude[4:0]               | input     | injection step in DAC codes (1.62 fC a code at tt)          |
 +------------------------------+-----------+-------------------------------------------------------------+
 | pulses[7:0]                  | input     | number of injection steps                                   |
 +------------------------------+-----------+-------------------------------------------------------------+
@@ -59,7 +59,9 @@ Pins
 +------------------------------+-----------+-------------------------------------------------------------+
 
 The charge a code follows the MIM capacitance and the res_high_po sheet resistance, so code 6, the nearest
-to 10 fC at tt, is not the nearest at the slow and fast corners. While rst_n is low the baseline holder's
+to 10 fC at tt, is not the nearest at the slow and fast corners: the injector bench's charge at code 6 is
+9.71 fC at tt, 11.85 fC at slow_cold and 7.66 fC at fast_hot (1.62, 1.98 and 1.28 fC a code; modelled C_inj
+times the DAC step, CI run of dc8933a). While rst_n is low the baseline holder's
 capacitor is clamped to mid-range and out leaves its baseline; after its release, test pulses wait until out
 has returned to its baseline, which takes longest at the slow corner.
 

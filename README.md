@@ -67,7 +67,8 @@ buffer of its own for each, so test mode does not move out's reference. The inje
 res_high_po string carries 50 uA at all times (LSB about 4 mV), and its mirror gate is filtered at 32 kHz.
 A pair of transmission gates moves the bottom plate of C_inj (one Cf unit) from the top tap to the tap
 selected by the code. Code 6 is the nearest to 10 fC at tt. The charge a code follows the MIM capacitance
-and the res_high_po sheet resistance, so the nearest code moves at the slow and fast corners.
+and the res_high_po sheet resistance, so the nearest code moves at the slow and fast corners: code 6 gives
+9.71 fC at tt, 11.85 fC at slow_cold and 7.66 fC at fast_hot (injector bench, CI run of dc8933a).
 
 The trim spans 7.2:1 from 4.2 uA at code 0. The two upper bits select coarse mirror ratios of 1, 1.47, 2.17
 and 3.87, and the two lower bits select fine legs of their own within each of these groups, so a code moves
