@@ -9,9 +9,10 @@ XMi2p enp enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2
 
 * bias gate, faded out when idle
 * a step in the driver's supply current moves the csa input with vdd, so when en falls the bias fades
-* over several us and the clamps apply only once it has gone; when en rises the driver must be awake and
-* settled well inside the 1.6 us before the first test pulse, so a booster charges the line until the
-* clamps' detector trips and the rest follows a short filter (near 0.16 us)
+* over several us and the clamps apply only once it has gone; when en rises a booster charges the line
+* until the clamps' detector trips and the rest follows a short filter (near 0.16 us), aimed at a driver
+* settled before the first test pulse 1.6 us later; at tt it has settled about 0.5 us after en, and at the
+* fast corner the first test pulse still peaks late and low at test_out (README, How it works)
 XM0 ibn ibn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode of the trimmed bias, vov near 0.15
 XMbs ibn enp bs vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low threshold, a regular nfet barely passed the 0.83 V bias at slow_cold
 XRb bs bias vss sky130_fd_pr__res_high_po w=0.35 l=9.1 $ 10 kOhm, near 0.16 us with XCb and the diode
