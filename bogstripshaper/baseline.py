@@ -7,14 +7,12 @@ from pathlib import Path
 
 import numpy as np
 
-from .measure import MeasureError, nodeset, read_table
+from .measure import MeasureError, read_table
 from .spice import ROOT, Context, SimulationError
 from .trimmed import deck_body
 
 DECK = ROOT / "benches" / "baseline.sp"
 CONTROL = re.compile(r"^\.control\b.*?^\.endc\b[^\n]*", re.MULTILINE | re.DOTALL | re.IGNORECASE)
-# ngspice tries source stepping last; where it fails, a transient starts from wherever the stepping left off
-STEPPING_FAILED = re.compile(r"source stepping failed", re.IGNORECASE)
 
 CODES = (0, 15)
 FIRST = (2.0e-6, 2.5e-6)
@@ -71,18 +69,14 @@ def circuit(body):
 
 def operating_point(context, code, body, start=""):
     """A .nodeset of the operating point at one code, from ngspice's own stepping or from start; None
-    where the stepping failed."""
-    control = [start, ".control", "set num_threads=1", "op", "print all > solution.txt", ".endc"]
+    where it found none."""
     try:
-        folder, log = context.run(f"op_code{code}", f"operating point at code {code}",
-                                  "\n".join([circuit(body)] + control), outputs=("solution.txt",))
+        found, _ = context.operating_point(f"op_code{code}", f"operating point at code {code}", [circuit(body)],
+                                           start=start)
     except SimulationError as error:
         print(f"# operating point at code {code}: {error}", file=sys.stderr)
         return None
-    if STEPPING_FAILED.search(log):
-        print(f"# operating point at code {code}: ngspice's stepping failed", file=sys.stderr)
-        return None
-    return nodeset(folder / "solution.txt")
+    return found
 
 
 def run(context):

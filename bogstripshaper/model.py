@@ -17,7 +17,7 @@ from scipy.signal import tf2ss
 
 from . import channel
 from .bench import TARGET_NS, TEST_PATH_NS, figure, note, trim_search
-from .measure import ELECTRON, MeasureError, inl_pct, nodeset, peak, read_table
+from .measure import ELECTRON, MeasureError, inl_pct, peak, read_table
 from .spice import CELLS, ROOT, Context, SimulationError
 from .trim import CODES, search
 
@@ -351,13 +351,11 @@ def operating_point(context, code, cdet="50p", name="model_op"):
     Every later small-signal deck starts from this nodeset, because source stepping from nothing costs
     about 30 s of CPU on the extracted shaper for each analysis."""
     pins = " ".join(f"v(xdut.{pin})" for pin in BIAS_PINS)
-    control = [".control", "set num_threads=1", "op", f"print v(out) {pins}",
-               "print all > solution.txt", ".endc"]
-    folder, log = context.run(name, f"operating point at {context.corner}",
-                              "\n".join(channel_lines(context, code, cdet) + control), outputs=("solution.txt",))
+    start, log = context.operating_point(name, f"operating point at {context.corner}",
+                                         channel_lines(context, code, cdet), prints=[f"print v(out) {pins}"])
     voltages = printed_voltages(log, ["out"] + [f"xdut.{pin}" for pin in BIAS_PINS])
     return {"baseline": voltages["out"], "bias": {pin: voltages[f"xdut.{pin}"] for pin in BIAS_PINS},
-            "nodeset": nodeset(folder / "solution.txt")}
+            "nodeset": start}
 
 
 def trim_lines(context, code):

@@ -6,11 +6,14 @@ import subprocess
 from pathlib import Path
 
 from .kit import CORNERS, header
+from .measure import MeasureError, nodeset
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ("csa", "shaper", "outstage", "blh", "injector", "bias")
 IDLE_LOAD = ROOT / "build" / "bench" / "outstage_x63.spice"
 CHANNEL = ROOT / "circuit" / "channel.spice"
+# ngspice tries source stepping last; where it fails, the analysis goes on from wherever stepping left off
+STEPPING_FAILED = re.compile(r"source stepping failed", re.IGNORECASE)
 FAILURE = re.compile(r"^(error|.*\berror\b|.*fatal|.*singular matrix|.*timestep too small)", re.IGNORECASE | re.MULTILINE)
 
 
@@ -144,7 +147,7 @@ def merge_parallel(text):
         key = (model.lower(), tuple(net.lower() for net in order), same)
         if key in groups:
             name, first_nets, first_model, total, count = groups[key]
-            first_turned = first_nets != [net for net in order] and "fet" in model.lower()
+            first_turned = "fet" in model.lower() and first_nets != order
             added = {SWAPPED.get(item, item): value for item, value in upright.items()} if first_turned else upright
             for item in DIFFUSION:
                 if item in total:
@@ -246,3 +249,18 @@ class Context:
             if not (folder / output).exists():
                 raise SimulationError(f"ngspice wrote no {output} in {folder}")
         return folder, log
+
+    def operating_point(self, name, title, lines, start="", prints=()):
+        """(.nodeset of every node voltage, log) of one .op of the circuit lines, from start where given.
+
+        A later deck of the same circuit that starts from this nodeset converges without stepping. Fails
+        where ngspice's stepping failed, because its last iterate is no operating point.
+        """
+        control = [start, ".control", "set num_threads=1", "op", *prints, "print all > solution.txt", ".endc"]
+        folder, log = self.run(name, title, "\n".join([*lines, *control]), outputs=("solution.txt",))
+        if STEPPING_FAILED.search(log):
+            raise SimulationError(f"ngspice found no operating point in {folder}: source stepping failed")
+        try:
+            return nodeset(folder / "solution.txt"), log
+        except MeasureError as error:
+            raise SimulationError(str(error)) from None

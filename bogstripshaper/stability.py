@@ -8,7 +8,7 @@ import numpy as np
 
 from . import channel
 from .loop import break_gate, loop_gain_from_probe, phase_margin
-from .measure import MeasureError, nodeset, read_table
+from .measure import MeasureError, read_table
 from .spice import CHANNEL, Context, SimulationError, stand_ins, subcircuit
 from .trimmed import search_code
 
@@ -57,11 +57,9 @@ def operating_point(context, test_en, cdet, code):
     """A .nodeset of the channel's operating point with test_en at this level: the probes are zero at DC,
     so every loop broken at that level starts from it, where gmin stepping from nothing takes thousands of
     iterations for each analysis."""
-    lines = channel.bench(context, code, cdet, test_en=test_en)
-    body = "\n".join(lines + [".control", "set num_threads=1", "op", "print all > solution.txt", ".endc"])
-    folder, _ = context.run(f"op_test_en{test_en}", f"operating point at {context.corner}", body,
-                            outputs=("solution.txt",))
-    return nodeset(folder / "solution.txt")
+    start, _ = context.operating_point(f"op_test_en{test_en}", f"operating point at {context.corner}",
+                                       channel.bench(context, code, cdet, test_en=test_en))
+    return start
 
 
 def ac_runs(context, loop, subckt, device, instance, test_en, cdet, code, start):

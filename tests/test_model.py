@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from bogstripshaper import model
-from bogstripshaper.measure import ELECTRON, MeasureError
+from bogstripshaper.measure import ELECTRON, MeasureError, nodeset
 
 T = model.TIME_SCALE
 TAU = 40e-9
@@ -187,7 +187,7 @@ def test_a_falling_pulse_fails():
 
 def test_nodeset_of_a_solution(tmp_path):
     lines = "".join(f"xdut.n{index} = {index / 10:.3e}\n" for index in range(12))
-    found = model.nodeset(write(tmp_path / "solution.txt", lines + "vsupply#branch = -1.0e-03\n"))
+    found = nodeset(write(tmp_path / "solution.txt", lines + "vsupply#branch = -1.0e-03\n"))
     assert found.startswith(".nodeset ")
     assert "v(xdut.n11)=1.1" in found
     assert "branch" not in found
@@ -195,9 +195,9 @@ def test_nodeset_of_a_solution(tmp_path):
 
 def test_nodeset_missing_short_or_garbled_fails(tmp_path):
     with pytest.raises(MeasureError):
-        model.nodeset(tmp_path / "none.txt")
+        nodeset(tmp_path / "none.txt")
     with pytest.raises(MeasureError):
-        model.nodeset(write(tmp_path / "short.txt", "xdut.n1 = 0.5\n"))
+        nodeset(write(tmp_path / "short.txt", "xdut.n1 = 0.5\n"))
     lines = "".join(f"xdut.n{index} = 0.5\n" for index in range(12))
     with pytest.raises(MeasureError):
-        model.nodeset(write(tmp_path / "bad.txt", lines + "xdut.m = nan\n"))
+        nodeset(write(tmp_path / "bad.txt", lines + "xdut.m = nan\n"))
